@@ -1,24 +1,22 @@
 * preamp
-* The feedback network sits on its own port fb, which the channel joins to out, so the loop
-* bench can break the loop between the follower and the feedback.
 .subckt preamp in out fb vref vdda vss vbp_src vbp_cas vbn_cas vbn_snk vbn_krum
 
 * input device
-* gm/ID 22 /V at 7.6 uA, 10 um2 gate for 1/f
+* gm/ID 22 /V at 0.38 uA/um (table, L 0.5), 10 um2 of gate for 1/f
 XM1 fold in vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * folding source
-* 38 bias units of 0.5/8 at 0.22 uA each, gm/ID 5.9 /V keeps its noise below the input device
+* 38 fingers of the 0.5/8 bias unit, gm/ID 5.9 /V at 0.45 uA/um (table, L 8) keeps its noise below the input device
 XM2 fold vbp_src vdda vdda sky130_fd_pr__pfet_01v8 w=19 l=8 nf=38 ad=2.755 as=2.9 pd=30.02 ps=31.6
 
 * folded cascode
-* gm/ID 16 /V at 1 uA
+* gm/ID 15 /V at 0.25 uA/um (table, L 1)
 XM3 high vbp_cas fold vdda sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* gm/ID 19 /V at 1 uA
+* gm/ID 19 /V at 0.5 uA/um (table, L 1)
 XM4 high vbn_cas sink vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * folded sink
-* four bias units of 0.5/16 at 0.25 uA, gm/ID 6.8 /V
+* four 0.5/16 bias units at 0.25 uA, gm/ID 7.5 /V at 0.5 uA/um (table, L 16)
 XM5A sink vbn_snk vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XM5B sink vbn_snk vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XM5C sink vbn_snk vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -30,7 +28,7 @@ XCC high vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
 * source follower
 * The follower sits in its own p-well with its body on out.
-* gm/ID 22 /V at 1 uA, VGS 0.45 V puts high near 1.05 V
+* gm/ID 22 /V at 0.2 uA/um (table, L 1), VGS 0.46 V puts high near 1.05 V
 XM6 vdda high out out sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * four bias units of 0.5/16 at 0.25 uA
 XM7A out vbn_snk vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -39,10 +37,12 @@ XM7C out vbn_snk vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd
 XM7D out vbn_snk vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * feedback capacitor
+* CF and the Krummenacher pair sit on fb, which the channel joins to out, so the loop bench
+* can break the loop between the follower and the feedback network.
 XCF in fb sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
 * krummenacher pair
-* weak inversion at 0.5 nA, gm/ID 26 /V
+* weak inversion at 0.5 nA, gm/ID 26 /V (table, L 4)
 XMK1 mirror fb tail vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMK2 in vref tail vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -55,7 +55,7 @@ XMT4 tail3 vbn_krum tail4 vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd
 XMT5 tail4 vbn_krum vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * krummenacher mirror
-* long channel, gm/ID 17.6 /V at 0.5 nA
+* long channel, gm/ID 18 /V at 0.5 nA (table, L 8)
 XMP1 mirror mirror vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMP2 in mirror vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends

@@ -28,7 +28,8 @@ XMS0N trim_n code0 bit0 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.14
 XMS0P trim_p code0_bar bit0 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * unit current sources
-* Each unit is two 1/20 devices in series on the reference gate, 16.7 nA at tt, with 40 um2 of gate for a 1 % current match.
+* Each unit is two 1/20 devices in series on the reference gate, 16.7 nA at tt, gm/ID 21 /V at
+* 0.017 uA/um (table, L 20), with 40 um2 of gate for a 1 % current match.
 
 * bit 4, 16 units
 XMU4_0A bit4 vbn_disc unit4_0 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -23,7 +23,7 @@ VGS_MAX = 1.8
 PARALLEL = 4
 
 DEVICES = {
-    "nfet_01v8": {"polarity": 1, "lengths": [0.15, 0.5, 1, 2, 4, 8]},
+    "nfet_01v8": {"polarity": 1, "lengths": [0.15, 0.5, 1, 2, 4, 8, 16, 20]},
     "nfet_01v8_lvt": {"polarity": 1, "lengths": [0.35, 0.5, 1, 2, 4, 8]},
     "pfet_01v8": {"polarity": -1, "lengths": [0.15, 0.5, 1, 2, 4, 8]},
 }

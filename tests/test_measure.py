@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from measure import dispersion, enc, sensitivity
+from measure import dispersion, enc, noise_table, sensitivity
 from measure.enc import MeasureError
 
 CASES = Path(__file__).parent / "cases"
@@ -153,3 +153,32 @@ def test_dispersion_report_files(tmp_path):
     assert result.returncode == 0, result.stderr
     assert (tmp_path / "dispersion.md").read_text().count("| tt |") == 1
     assert (tmp_path / "dispersion.png").stat().st_size > 1000
+
+
+# noise by device
+
+def test_noise_table_known_shares():
+    values = noise_table.read_ascii_raw(str(CASES / "noise_totals.raw"))
+    totals = noise_table.device_totals(values)
+    assert set(totals) == {"m.xchannel.xpreamp.xm1.msky130_fd_pr__nfet_01v8_lvt",
+                           "m.xchannel.xpreamp.xmk2.msky130_fd_pr__nfet_01v8", "rshot"}
+    shares = noise_table.contributions(totals, 2e-6)
+    assert shares[0] == ("xpreamp.xmk2", pytest.approx(200.0))
+    assert shares[1] == ("xpreamp.xm1", pytest.approx(150.0))
+    assert noise_table.table_lines(shares)[-1].endswith("250.0 e-")
+
+
+def test_noise_table_order_free():
+    forward = noise_table.contributions({"a": 1e-4, "b": 3e-4}, 1e-6)
+    backward = noise_table.contributions({"b": 3e-4, "a": 1e-4}, 1e-6)
+    assert forward == backward and forward[0][0] == "b"
+
+
+def test_noise_table_garbled():
+    with pytest.raises(MeasureError, match="unreadable value"):
+        noise_table.read_ascii_raw(str(CASES / "noise_totals_garbled.raw"))
+
+
+def test_noise_table_missing():
+    with pytest.raises(MeasureError, match="no such file"):
+        noise_table.read_ascii_raw(str(CASES / "absent.raw"))
