@@ -27,7 +27,7 @@ Charge is given in electrons and is positive for collected electrons. The sensor
 
 ## Normal operation
 
-At rest the Krummenacher loop holds `out` at vref plus the shift that the leakage causes, 2 n U_T atanh(I_L/I_K). A charge Q raises `out` by about Q/CF with a peaking time near 200 ns, and the network pulls it back at I_K/CF, about 0.1 V/us. The discriminator's `hit` is high while `out` is above vth plus the trim offset, and the hit latch holds the first rising edge of `hit` until `clear`.
+At rest the Krummenacher loop holds `out` at vref plus the shift that the leakage causes, 2 n U_T atanh(I_L/I_K). A charge Q raises `out` by about Q/CF with a peaking time of 140 to 200 ns, and the network pulls it back at I_K/CF, about 0.1 V/us. The discriminator's `hit` is high while `out` is above vth plus the trim offset, and the hit latch holds the first rising edge of `hit` until `clear`.
 
 The global threshold is set as a chip's global tune would set it: vth = vref + (baseline with the leakage minus baseline without) + (peak of the response to 2000 e-). The channel's own baseline offset is not removed, so it stays in the untrimmed spread that the trim DAC takes out.
 
@@ -89,6 +89,52 @@ The DAC steers 31 unit currents into `trim_p` or `trim_n`. A set bit sends its u
 Cinj is one cap_mim_m3_1 of 1 x 1 um, the smallest that the kit's rules allow, with its top plate on `in`. Two transmission gates (nfet_01v8 1/0.15, pfet_01v8 2/0.15) move the bottom plate from vinj_hi to vinj_lo while `inj` is high, driven break-before-make by NOR gates of minimum devices, so the switch charge goes to the vinj sources and never to `in`. 2000 e- needs a step of 0.121 V at tt, 0.093 V at ss_cold and 0.162 V at ff_hot.
 
 The hit latch is sky130_fd_sc_hd__dfrtp_1 clocked by `hit` with D tied to vddd, and sky130_fd_sc_hd__inv_1 turns `clear` into its RESET_B.
+
+## Results by corner
+
+These figures come from the run that made the README's table (`.ci/run` on a clean clone of commit 21d744b, schematic). The dispersion rows are sigmas of 30 fixed-seed mismatch samples; the others are nominal.
+
+| Figure | tt | ss_cold | ff_hot | Limit |
+|---|---|---|---|---|
+| ENC at 300 fF (e-) | 107.8 | 107.2 | 111.2 | 120 |
+| Charge sensitivity (mV/fC) | 121.8 | 96.7 | 153.1 | 60 to 160 |
+| Peaking time at 0.75 fC (ns) | 193 | 142 | 203 | |
+| Dispersion after trim (e-) | 38.8 | 30.3 | 19.4 | 40 |
+| Dispersion before trim (e-) | 201.7 | 250.5 | 163.8 | |
+| Untrimmed offset over half range, sigma | 0.179 | 0.192 | 0.168 | 0.3333 |
+| Fire delay at 1 fC (ns) | 74.0 | 73.8 | 77.9 | 400 |
+| Return after 4 fC, 100 pA (us) | 8.37 | 8.88 | 7.97 | 20 |
+| Loop phase margin (deg) | 72.7 at 4.35 MHz | 70.9 at 4.92 MHz | 74.6 at 3.67 MHz | 45 |
+| Open-loop gain (dB) | 82.4 | 77.3 | 83.9 | 70 |
+| Start-up to 10 mV (us) | 165 | 207 | 120 | 1000 |
+| Smallest drain margin (mV) | 84 | 71 | 94 | 50 |
+| Channel power (uW) | 28.9 | | | 36 |
+| Wrong hit decisions, test charges | 0 | | | 0 |
+| Wrong decisions, search and hit train | 0 | 0 | 0 | 0 |
+
+The smallest drain margin is always the folding source XM2, whose 38 long fingers need 0.28 V of saturation voltage. The Krummenacher tail stack keeps 112 mV over the top device's saturation voltage at ss_cold, and the Krummenacher device on `in` keeps 130 mV at ff_hot. The ENC is the `.noise` output at `trim_n` with the discriminator pair balanced at the baseline, integrated from 1 kHz to 1 GHz, over the peak response of the same node to 20 e-. Leakage shot noise of 100 pA is included at every corner.
+
+## Noise by device
+
+The noise bench prints each device's share of the ENC from ngspice's integrated noise of that device at `trim_n`. At tt:
+
+| Device | Share (e-) |
+|---|---|
+| Krummenacher device on `in` (XMK2) | 52.8 |
+| Krummenacher device on `out` (XMK1) | 47.8 |
+| Krummenacher mirror output (XMP2) | 37.3 |
+| Krummenacher tail, top device (XMT1) | 36.5 |
+| Input device (XM1) | 35.5 |
+| Bias reference mirror (bias XN1) | 18.8 |
+| Folding source (XM2) | 15.8 |
+| Krummenacher tail, second device (XMT2) | 14.4 |
+| Quadrature sum of all 218 devices | 104.8 |
+
+The Krummenacher network gives about 88 e- of the 108 e-, as the design review expected for a shaperless front end: its noise integrates down to the network's own pole, whatever its current. A lower figure needs a larger CF or a quieter network, not a better input device.
+
+## Limitations
+
+The untrimmed thresholds sit about 350 e- above the 2000 e- target on average, so the searched codes centre near 11 and the trim range is used asymmetrically (codes 4 to 17 over the three corners). Near threshold the discriminator needs more than 0.5 us to decide, so an injected charge only about 100 e- over the threshold can be cut off by the return edge of the injection; two of the 30 tt samples trim one code low for this reason (see the notes). The bias block holds about 2100 um2 of MIM filter capacitance. Only the schematic is simulated; no layout is drawn.
 
 ## Design notes
 
