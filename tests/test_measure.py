@@ -158,7 +158,7 @@ def test_dispersion_report_files(tmp_path):
 # noise by device
 
 def test_noise_table_known_shares():
-    values = noise_table.read_ascii_raw(str(CASES / "noise_totals.raw"))
+    values = noise_table.read_ascii_raw(str(CASES / "noise_totals.txt"))
     totals = noise_table.device_totals(values)
     assert set(totals) == {"m.xchannel.xpreamp.xm1.msky130_fd_pr__nfet_01v8_lvt",
                            "m.xchannel.xpreamp.xmk2.msky130_fd_pr__nfet_01v8", "rshot"}
@@ -176,9 +176,9 @@ def test_noise_table_order_free():
 
 def test_noise_table_garbled():
     with pytest.raises(MeasureError, match="unreadable value"):
-        noise_table.read_ascii_raw(str(CASES / "noise_totals_garbled.raw"))
+        noise_table.read_ascii_raw(str(CASES / "noise_totals_garbled.txt"))
 
 
 def test_noise_table_missing():
     with pytest.raises(MeasureError, match="no such file"):
-        noise_table.read_ascii_raw(str(CASES / "absent.raw"))
+        noise_table.read_ascii_raw(str(CASES / "absent.txt"))
