@@ -81,22 +81,13 @@ def read_gain(path):
 
 
 def main(argv):
-    from measure import noise_table
-
     folder = os.environ.get("SIGNOFF_DIR", ".")
-    arguments = [argument for argument in argv[1:] if argument != "--devices"]
-    spectrum = arguments[0] if arguments else os.path.join(folder, "noise_spectrum.txt")
-    gain = arguments[1] if len(arguments) > 1 else os.path.join(folder, "noise_gain.txt")
-    totals = arguments[2] if len(arguments) > 2 else os.path.join(folder, "noise_totals.raw")
+    spectrum = argv[1] if len(argv) > 1 else os.path.join(folder, "noise_spectrum.txt")
+    gain = argv[2] if len(argv) > 2 else os.path.join(folder, "noise_gain.txt")
     try:
         frequency, density = read_columns(spectrum, 2)
         rms = integrate_noise(frequency, density)
-        per_electron = read_gain(gain)
-        enc = enc_electrons(rms, per_electron)
-        if "--devices" in argv:
-            shares = noise_table.contributions(noise_table.device_totals(noise_table.read_ascii_raw(totals)),
-                                               per_electron)
-            print("\n".join(noise_table.table_lines(shares)))
+        enc = enc_electrons(rms, read_gain(gain))
     except MeasureError as error:
         print(f"enc: {error}", file=sys.stderr)
         return 1

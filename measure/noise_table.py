@@ -3,8 +3,9 @@
 import math
 import os
 import re
+import sys
 
-from measure.enc import MeasureError
+from measure.enc import MeasureError, read_gain
 
 SHORT = re.compile(r"^m\.xchannel\.|\.msky130_fd_pr__\w+$")
 
@@ -69,3 +70,20 @@ def table_lines(shares, most=12):
     lines = [f"noise by device: {name} {value:.1f} e-" for name, value in shares[:most]]
     lines.append(f"noise by device: quadrature sum of {len(shares)} devices {total:.1f} e-")
     return lines
+
+
+def main(argv):
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    totals = argv[1] if len(argv) > 1 else os.path.join(folder, "noise_totals.raw")
+    gain = argv[2] if len(argv) > 2 else os.path.join(folder, "noise_gain.txt")
+    try:
+        shares = contributions(device_totals(read_ascii_raw(totals)), read_gain(gain))
+    except MeasureError as error:
+        print(f"noise table: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(table_lines(shares)))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -182,3 +182,17 @@ def test_noise_table_garbled():
 def test_noise_table_missing():
     with pytest.raises(MeasureError, match="no such file"):
         noise_table.read_ascii_raw(str(CASES / "absent.txt"))
+
+
+def test_noise_table_command(tmp_path):
+    result = subprocess.run([sys.executable, "-m", "measure.noise_table", str(CASES / "noise_totals.txt"),
+                             str(CASES / "noise_gain.txt")], cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.splitlines()[0] == "noise by device: xpreamp.xmk2 200.0 e-"
+
+
+def test_noise_table_command_missing_input(tmp_path):
+    result = subprocess.run([sys.executable, "-m", "measure.noise_table", str(tmp_path / "none.raw"),
+                             str(CASES / "noise_gain.txt")], cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "no such file" in result.stderr

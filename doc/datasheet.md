@@ -2,7 +2,7 @@
 
 DUITRA is a trimmed charge-sensitive pixel channel for a SKY130 monolithic tracker. Charge collected on the deep n-well diode is integrated on a 2 x 2 um MIM feedback capacitor by a folded-cascode preamplifier with an NMOS source follower. A Krummenacher network discharges the capacitor at constant current, so the output returns to its baseline linearly, and the same slow loop sets the baseline to vref and sinks the sensor leakage. A continuous-time discriminator compares the output with a global threshold vth, and a 5-bit current-steering DAC in the discriminator's load moves each channel's threshold. A test-charge capacitor with its switch and a hit latch let a shared controller search each channel's trim code.
 
-All figures in this document are from the schematic netlists in `cells/` with the estimated wire loads of `cells/wires.spice`, simulated by `signoff run signoff/duitra.toml` unless a section names another run. Nothing is drawn or extracted yet.
+All figures in this document are from the schematic netlists in `cells/` with the estimated wire loads of `cells/wires.spice`. Nothing is drawn or extracted yet. The results, noise and limitation sections come from `signoff run signoff/duitra.toml` as run by `.ci/run`. In the block sections, gm/ID values are read from the tt tables of `sizing/tables.py`, and branch currents, voltages and capacitances come from the block-level working decks of the first cut at tt, which drove one block from ideal bench sources and are not kept.
 
 ## Sign conventions
 
