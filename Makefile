@@ -2,13 +2,19 @@
 
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+LAYOUTS := preamp discriminator trimdac
 
-.PHONY: all tables test signoff check report pending clean
+.PHONY: all tables layout test signoff check report crossings pending clean
 
-all: tables
+all: tables layout
 
 tables:
 	$(PYTHON) sizing/tables.py
+
+layout: $(LAYOUTS:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.py layout/devices.py
+	$(PYTHON) layout/$*.py
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -27,6 +33,10 @@ check: all test
 
 report:
 	$(PYTHON) -m measure.dispersion build/signoff/duitra/spec/values.csv --out build/report
+	$(PYTHON) -m measure.pulses build/signoff/duitra/spec/pulse --out build/report/pulse_response.png
+
+crossings: all
+	$(PYTHON) -m measure.crossings
 
 pending:
 	@echo "Open items in signoff/pending:"

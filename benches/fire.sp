@@ -1,11 +1,13 @@
 * fire bench for the duitra channel
 .include $ROOT/benches/include/frame.spice
 Xchannel in out vref vth iref inj vinj_hi vinj_lo clear code4 code3 code2 code1 code0 hit hit_q vdda vddd vss channel
-Vinj inj_source 0 PULSE(0 {vdd} 1u 1n 1n 0.499u 10u)
+Vinj inj_source 0 0
 Vclear clear_source 0 0
 
 .include $ROOT/benches/include/tune.spice
 .control
+save hit
+
 * one femtocoulomb from the sensor
 alter @isignal[pulse] = [ 0 0.5u 100n 0.2n 0.2n 1.8n 1 ]
 tran 1n 1u 0 1n

@@ -24,7 +24,9 @@ alter @isignal[pulse] = [ 0 0.375u 100n 0.2n 0.2n 1.8n 1 ]
 tran 1n 2u 0 2n
 meas tran base avg v(out) from=50n to=100n
 meas tran peak max v(out) from=100n to=2u
-meas tran peak_time when v(out)=peak
+* time of the largest sample, which a crossing measure at the peak itself can miss
+let at_peak = v(out) ge peak
+let peak_time = vecmax(time*at_peak)
 echo "0.75 $&base $&peak" >> gain_points.txt
 let height_three = (peak - base)*1e3
 let peaking = (peak_time - 100n)*1e9

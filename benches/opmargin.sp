@@ -45,10 +45,11 @@ foreach device $devices
 end
 
 * series stacks act as one long device, so their whole drop is held against the top device's VDSAT
-let stack = vector(3)
+let stack = vector(4)
 let stack[0] = v(xchannel.xpreamp.tail) - abs(@m.xchannel.xpreamp.xmt1.msky130_fd_pr__nfet_01v8[vdsat])
-let stack[1] = v(xchannel.xtrimdac.bit4) - abs(@m.xchannel.xtrimdac.xmu4_0a.msky130_fd_pr__nfet_01v8[vdsat])
-let stack[2] = v(xchannel.xtrimdac.bit0) - abs(@m.xchannel.xtrimdac.xmu0_0a.msky130_fd_pr__nfet_01v8[vdsat])
+let stack[1] = v(xchannel.xtrimdac.drain4_0) - abs(@m.xchannel.xtrimdac.xmu4_0a.msky130_fd_pr__nfet_01v8[vdsat])
+let stack[2] = v(xchannel.xtrimdac.drain0_0) - abs(@m.xchannel.xtrimdac.xmu0_0a.msky130_fd_pr__nfet_01v8[vdsat])
+let stack[3] = v(vdda) - v(in) - abs(@m.xchannel.xpreamp.xmp2.msky130_fd_pr__pfet_01v8[vdsat])
 let stack_mv = stack*1e3
 print stack_mv
 if vecmin(stack) < worst

@@ -3,53 +3,81 @@
 Xchannel in out vref vth iref inj vinj_hi vinj_lo clear code4 code3 code2 code1 code0 hit hit_q vdda vddd vss channel
 .param cycle=10u
 Vclear clear_source 0 PULSE({vdd} 0 0.98u 1n 1n 9.018u {cycle})
-Vinj inj_source 0 PULSE(0 {vdd} 1u 1n 1n 0.499u {cycle})
 
+* The controller's inj runs only for the search and its check, so that the injection switches do
+* not slow the threshold searches.
+Vinj_shape inj_shape 0 PULSE(0 1 1u 1n 1n 1.499u {cycle})
+Vinj_enable inj_enable 0 0
+Binj inj_source 0 V = v(inj_enable)*v(inj_shape)
+
+.include $ROOT/benches/include/windows.spice
 .include $ROOT/benches/include/tune.spice
+.control
+save hit hit_q
+
+* untrimmed threshold at mid code
+set running = 0
+set slot_v = 0
+set run_end = 351u
+set bisect_charge = 1
+set bisect_low_v = 600
+set bisect_high_v = 3800
+set bisect_steps = 8
+.endc
 .include $ROOT/benches/include/bisect.spice
 .control
-set untrimmed_v = "$threshold_e_v"
+set untrimmed_v = "$bisect_result_v"
+echo "threshold at mid code: $untrimmed_v e-"
 
-* half range from slow threshold ramps at codes 0 and 31
-* vth ramps 200 mV in 40 us, so the discriminator's delay moves each trip by well under an LSB and
-* the same way at both codes.
-let ramp_low = $threshold_v - 0.1
-let ramp_high = $threshold_v + 0.1
-set ramp_low_v = "$&ramp_low"
-set ramp_v = "0 $&ramp_low 40u $&ramp_high"
-alter @vvth[pwl] = [ $ramp_v ]
+* thresholds at both ends of the trim range
 let index = 0
 while index < 5
   alter vcode$&index dc = 0
   let index = index + 1
 end
-tran 10n 40u 0 20n
-meas tran trip_zero_time when v(hit)=$half_v fall=1
-let trip_zero = $ramp_low_v + 0.2*trip_zero_time/40u
-set trip_zero_v = "$&trip_zero"
+set bisect_low_v = 0
+set bisect_high_v = 2500
+set bisect_steps = 6
+.endc
+.include $ROOT/benches/include/bisect.spice
+.control
+set code_zero_v = "$bisect_result_v"
+echo "threshold at code 0: $code_zero_v e-"
 let index = 0
 while index < 5
   alter vcode$&index dc = $supply_v
   let index = index + 1
 end
-tran 10n 40u 0 20n
-meas tran trip_full_time when v(hit)=$half_v fall=1
-let trip_full = $ramp_low_v + 0.2*trip_full_time/40u
-let half_range = abs(trip_full - $trip_zero_v)/2/$per_electron_v
-set half_range_v = "$&half_range"
-alter @vvth[pwl] = [ 0 $threshold_v ]
+set bisect_low_v = 1500
+set bisect_high_v = 5000
+.endc
+.include $ROOT/benches/include/bisect.spice
+.control
+set code_full_v = "$bisect_result_v"
+echo "threshold at code 31: $code_full_v e-"
 
-* search with Cinj at 2000 e-
-set search_end = 51u
+* search and its check with Cinj at 2000 e-
 alter @vinj_lo[pwl] = [ 0 $search_low_v ]
+alter vinj_enable dc = $supply_v
 .endc
 .include $ROOT/benches/include/search.spice
+.include $ROOT/benches/include/search_check.spice
+.control
+
+* threshold at the searched code
+alter @vinj_lo[pwl] = [ 0 $injection_high_v ]
+alter vinj_enable dc = 0
+set bisect_low_v = 1000
+set bisect_high_v = 3000
+set bisect_steps = 8
+.endc
 .include $ROOT/benches/include/bisect.spice
 .control
 let untrimmed = $untrimmed_v
-let trimmed = $threshold_e_v
-let offset_per_range = (untrimmed - 2000)/$half_range_v
-echo "half_range_e = $half_range_v"
+let trimmed = $bisect_result_v
+let half_range = ($code_full_v - $code_zero_v)/2
+let offset_per_range = (untrimmed - 2000)/half_range
+echo "half_range_e = $&half_range"
 echo "untrimmed_e = $&untrimmed"
 echo "trimmed_e = $&trimmed"
 echo "offset_per_range = $&offset_per_range"

@@ -74,11 +74,9 @@ XPK6 krum_chain7 vbp_src krum_chain6 vdda sky130_fd_pr__pfet_01v8 w=0.5 l=8 ad=0
 XPK7 krum_chain8 vbp_src krum_chain7 vdda sky130_fd_pr__pfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XPK8 krum_chain9 vbp_src krum_chain8 vdda sky130_fd_pr__pfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XPK9 vbn_krum vbp_src krum_chain9 vdda sky130_fd_pr__pfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* five parallel 1/8 units against the five series units of the tail give the 1/25 step to 1 nA
+* three parallel 1/8 units against the five series units of the tail give the 1/15 step to 1.5 nA
 XNK0 vbn_krum vbn_krum vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNK1 vbn_krum vbn_krum vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNK2 vbn_krum vbn_krum vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNK3 vbn_krum vbn_krum vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNK4 vbn_krum vbn_krum vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCK vbn_krum vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 .ends

@@ -100,3 +100,92 @@ part that is not built yet, the row says so, and the part is listed in ``signoff
      - moderate
      - 5.7 us of linear return plus about 2 us of tail at 0.8 nA.
      - ``recovery`` row at every corner.
+
+Second round
+------------
+
+The first cut was then read as a designer would read it, run on a clean clone, run on a mismatch
+draw outside the sign-off seeds and run at the crossings of the specification's ranges. Faults 14 to
+19 come from those runs, faults 20 to 23 from a second reading of the revised plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 9 28 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 14
+     - vth was tuned on each sample's own channel at the bare peak of a 2000 e- pulse. A pulse
+       that only reaches vth does not fire, so the untrimmed thresholds sat about 350 e- high and
+       the codes centred near 11 of 31. A systematic offset of that kind uses up trim range that a
+       sigma alone never shows: with a 6 mV mean and a 4.5 mV sigma against an 18 mV half range a
+       three-sigma pixel ends at a rail, while sigma over half range reads 0.25.
+     - serious
+     - Global tune once per run on the mismatch-free channel, by bisection of vth until mid code
+       fires on 2000 e- from the sensor within the 1 us window. ``trim_coverage`` holds the mean
+       plus and minus three sigma of the offset over the half range inside -1 to 1.
+     - ``trim_coverage`` at four corners (trim bench); ``hit_typical``; the crossing runs in
+       ``doc/crossings.md``.
+   * - 15
+     - On a draw outside the sign-off seeds two searches read hit_q low at codes whose thresholds
+       lay 170 to 200 e- under 2000 e-. The kit flip-flop, simulated without node capacitance,
+       changed state with no clock edge, so the search read the flop, not the discriminator.
+     - serious
+     - A set-reset latch of the channel's own with junction areas. The search prints the largest
+       hit beside hit_q in every window, and each disagreement counts as an error. One 1 us
+       decision window for search, check and bisection.
+     - Own ``search_errors`` row at four corners; ``channel`` row.
+   * - 16
+     - ENC reached 122 to 123 e- at 70 C with high passives, while the three corners then locked
+       paired heat with low capacitance.
+     - serious
+     - Fourth corner fs_hot. The Krummenacher mirror returns a third of its diode current, so the
+       pair's device on in carries a quarter of the tail and less shot noise reaches in (106 e- at
+       fs_hot on the schematic).
+     - ``enc`` row at fs_hot; the noise table at fs_hot in the datasheet.
+   * - 17
+     - After 2000 e- the output undershot the baseline by 4 to 6 mV for about 5 us.
+     - moderate
+     - The mirror of 1/4 units settles within 0.1 mV 10 us after a 2000 e- pulse. The pulse
+       response at the four corners is plotted in the datasheet.
+     - ``recovery`` row; datasheet pulse curves; ``search_errors``, which fails when a slot's
+       residual moves a decision.
+   * - 18
+     - The gain bench's ``when v(out)=peak`` found nothing at three of six crossings.
+     - moderate
+     - The peaking time is the time of the largest sample, which always exists.
+     - ``sensitivity`` row at four corners; the crossing runs.
+   * - 19
+     - The clean-clone CI took 31 min on a slower 8-core host, trim runs 117 to 185 s each.
+     - moderate
+     - Every threshold search runs in 10 us slots of one transient, each charge given back 1.5 us
+       after it, instead of one transient with its own operating point per step.
+     - Trim run and CI times recorded in the README.
+   * - 20
+     - The revised ENC budget summed to 116.5 e-, not the 104 e- it stated.
+     - serious
+     - Budget rewritten from the per-device split measured at fs_hot.
+     - ``enc`` row at fs_hot.
+   * - 21
+     - The nominal benches share the tune. Switching mismatch back on would run them on a seed-1
+       draw, and a reset drops every earlier alter, save and stop, so vth would fall back to the
+       frame's value.
+     - serious
+     - The tune restores the header's own MC_MM_SWITCH, carries vth across the reset with
+       alterparam, and every bench repeats its saves after it.
+     - ``fire``, ``hits`` and ``channel`` rows; ``doc/notes/bench-tune-round-trip.md``.
+   * - 22
+     - A search-error row held to within 0.25 LSB above 2000 e- fails correct searches, because a
+       1 x 1 um Cinj has 0.47% mismatch (9 e-).
+     - moderate
+     - The row rechecks the searched code and the next one up through Cinj.
+     - Own ``search_errors`` row.
+   * - 23
+     - Extraction renumbers devices, so the op_margin bench's device probes fail once layouts are
+       used.
+     - moderate
+     - op_margin runs in ``signoff/opmargin.toml``, which keeps every block a schematic.
+     - Own ``op_margin`` row.

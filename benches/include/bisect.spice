@@ -1,24 +1,52 @@
-* threshold by bisection over sensor charge
+* bisection in 10 us slots
 .control
-* Each step is a short transient from the operating point, 11 steps from 0 to 6000 e- resolve 3 e-.
-delete all
-alter @vinj[pulse] = [ 0 0 1u 1n 1n 0.499u 10u ]
-set low_v = 0
-set high_v = 6000
-repeat 11
-  let charge = ($low_v + $high_v)/2
-  let amplitude = charge*1.602176634e-19/2n
-  set charge_v = "$&charge"
-  alter @isignal[pulse] = [ 0 $&amplitude 100n 0.2n 0.2n 1.8n 1 ]
-  tran 1n 1.2u 0 2n
-  meas tran highest max v(hit) from=100n to=1.2u
-  if highest > $half_v
-    set high_v = "$charge_v"
+* Each step is one slot of the running transient. The charge comes 1 us into the slot, hit must
+* rise within the next 1 us, and the charge is given back at 2.5 us, so the next slot starts from
+* the baseline. With bisect_charge set the step moves the sensor charge in electrons, otherwise vth.
+set low_v = "$bisect_low_v"
+set high_v = "$bisect_high_v"
+repeat $bisect_steps
+  let value = ($low_v + $high_v)/2
+  set value_v = "$&value"
+  if $bisect_charge eq 1
+    alter vcharge_level dc = $value_v
   else
-    set low_v = "$charge_v"
+    alter @vvth[pwl] = [ 0 $value_v ]
+  end
+
+  * run the slot
+  let slot_end = $slot_v + 10u
+  let window_start = $slot_v + 1u
+  let window_end = $slot_v + 2u
+  set slot_end_v = "$&slot_end"
+  set window_start_v = "$&window_start"
+  set window_end_v = "$&window_end"
+  delete all
+  stop when time > $slot_end_v
+  if $running eq 0
+    set running = 1
+    tran 2n $run_end 0 100n
+  else
+    resume
+  end
+  meas tran highest max v(hit) from=$window_start_v to=$window_end_v
+  set slot_v = "$slot_end_v"
+
+  * keep the half that holds the trip
+  let fired = highest gt $half_v
+  if fired eq $bisect_charge
+    set high_v = "$value_v"
+  else
+    set low_v = "$value_v"
   end
 end
-let found = ($low_v + $high_v)/2
-set threshold_e_v = "$&found"
-alter @isignal[pulse] = [ 0 0 100n 0.2n 0.2n 1.8n 1 ]
+let result = ($low_v + $high_v)/2
+set bisect_result_v = "$&result"
+let span = $bisect_high_v - $bisect_low_v
+if (result - $bisect_low_v) lt span/100
+  echo "bisection: $bisect_result_v lies at the low end of the range"
+end
+if ($bisect_high_v - result) lt span/100
+  echo "bisection: $bisect_result_v lies at the high end of the range"
+end
 .endc

@@ -1,10 +1,13 @@
 * channel bench frame
-.param vref_v=0.6 vth_v=0.64 ileak=100p
+.param vref_v=0.56 vth_v=0.64 ileak=100p
 .param vinj_hi_v=1.3 vinj_lo_v=1.3
 
 * Test charges are set from the 1 x 1 um injection capacitor of the corner without its mismatch,
 * as a chip's calibration knows it.
 .csparam cinj_nominal={sw_cap_mim_ca*(1 + sw_cap_mim_dw*1e6)*(1 + sw_cap_mim_dw*1e6)}
+
+* mismatch switch of the header, restored after the global tune
+.csparam mm_header={MC_MM_SWITCH}
 .param code4_v=vdd code3_v=0 code2_v=0 code1_v=0 code0_v=0
 
 * supplies
@@ -33,6 +36,16 @@ Cinj_lo vinj_lo 0 1p
 Cdiode in 0 300f
 Ileak in 0 {ileak}
 Isignal in 0 PULSE(0 0 100n 0.2n 0.2n 1.8n 1) AC 1
+
+* Threshold searches run in 10 us slots. Each slot's charge in electrons is the level on
+* charge_level, and it is given back 1.5 us later, so the next slot starts from the baseline. The
+* pulse shapes are never altered, because an altered pulse loses its breakpoints and its charge
+* then follows the time step.
+Vcharge_level charge_level 0 0
+Vcharge_shape charge_shape 0 PULSE(0 1 1u 0.2n 0.2n 1.8n 10u)
+Vreturn_shape return_shape 0 PULSE(0 1 2.5u 0.2n 0.2n 1.8n 10u)
+Bcharge in 0 I = v(charge_level)*1.602176634e-19/2e-9*v(charge_shape)
+Breturn 0 in I = v(charge_level)*1.602176634e-19/2e-9*v(return_shape)
 
 * pixel register and controller outputs with real edges
 Vcode4 code4_source 0 {code4_v}

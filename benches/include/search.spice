@@ -1,11 +1,14 @@
 * trim search as the controller runs it
 .control
-* From the top bit: set it under clear, inject 2000 e- at 1 us for 0.5 us, read hit_q at 2 us,
-* keep the bit if it fired, and start the next bit 10 us after this one.
-alter @vinj[pulse] = [ 0 $supply_v 1u 1n 1n 0.499u 10u ]
+* From the top bit, one slot a bit: the bit is set at the slot start under clear, inj rises at
+* 1 us with the step of vinj_lo, hit_q is read at 2 us and the bit is kept if it fired. The
+* largest hit in the same window is printed beside it. A latch that fired while hit stayed under a
+* quarter of the supply, or stayed clear while hit passed three quarters, counts as a disagreement.
+* Between the two, hit was on its way when the window closed, which a charge within an electron or
+* two of the threshold does.
+alter vcharge_level dc = 0
 set code_v = 0
-set bit_start_v = 0
-set started = 0
+set disagreements_v = 0
 foreach weight 16 8 4 2 1
   let trial = $code_v + $weight
   set trial_v = "$&trial"
@@ -15,25 +18,34 @@ foreach weight 16 8 4 2 1
     alter vcode$&index dc = $&level
     let index = index + 1
   end
-  let read_time = $bit_start_v + 2u
+
+  * run the slot
+  let slot_end = $slot_v + 10u
+  let window_start = $slot_v + 1u
+  let window_end = $slot_v + 2u
+  set slot_end_v = "$&slot_end"
+  set window_start_v = "$&window_start"
+  set window_end_v = "$&window_end"
   delete all
-  stop when time > $&read_time
-  if $started eq 0
-    set started = 1
-    tran 2n $search_end 0 20n
+  stop when time > $slot_end_v
+  if $running eq 0
+    set running = 1
+    tran 2n $run_end 0 100n
   else
     resume
   end
-  let latched = v(hit_q)[length(v(hit_q)) - 1]
-  echo "search: code $trial_v, hit_q $&latched V"
-  if latched > $half_v
+  meas tran highest max v(hit) from=$window_start_v to=$window_end_v
+  meas tran latched find v(hit_q) at=$window_end_v
+  set slot_v = "$slot_end_v"
+
+  * keep the bit if the latch fired
+  echo "search: code $trial_v, hit_q $&latched V, largest hit $&highest V"
+  let disagree = ((latched gt $half_v) and (highest lt $half_v/2)) or ((latched lt $half_v) and (highest gt 1.5*$half_v))
+  let disagreements = $disagreements_v + disagree
+  set disagreements_v = "$&disagreements"
+  if latched gt $half_v
     set code_v = "$trial_v"
   end
-  let next_start = $bit_start_v + 10u
-  set bit_start_v = "$&next_start"
-  delete all
-  stop when time > $&next_start
-  resume
 end
 
 * hold the searched code

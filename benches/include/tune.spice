@@ -1,43 +1,54 @@
 * global threshold tune
 .control
 * Numbers pass between analyses as shell variables, because each analysis makes a new plot
-* and vectors of the old one drop out of reach.
+* and a reset drops every vector.
 set num_threads=1
-save out hit hit_q vref vdda vinj_hi
+set mm_header_v = "$&mm_header"
 
-* injection idle while tuning
-alter @vinj[pulse] = [ 0 0 1u 1n 1n 0.499u 10u ]
+* switch to the mismatch-free channel
+alterparam MC_MM_SWITCH=0
+reset
+save out hit vdda vinj_hi
 
-* baselines without and with leakage
-alter Ileak dc = 0
+* baseline and levels with the leakage
 op
-let dark = v(out)
-set dark_v = "$&dark"
-alter Ileak dc = 100p
-op
-let shift = v(out) - $dark_v
-let reference = v(vref)
+let baseline = v(out)
 let supply = v(vdda)
 let half = v(vdda)/2
 let injection_high = v(vinj_hi)
 let search_low = v(vinj_hi) - 2000*1.602176634e-19/cinj_nominal
-set shift_v = "$&shift"
-set vref_v = "$&reference"
+set baseline_v = "$&baseline"
 set supply_v = "$&supply"
 set half_v = "$&half"
 set injection_high_v = "$&injection_high"
 set search_low_v = "$&search_low"
 
-* peak of the 2000 e- response
-alter @isignal[pulse] = [ 0 160.2n 100n 0.2n 0.2n 1.8n 1 ]
-tran 1n 1.5u 0 2n
-meas tran tune_base avg v(out) from=50n to=100n
-meas tran tune_peak max v(out) from=100n to=1.5u
-let threshold = $vref_v + $shift_v + tune_peak - tune_base
-let per_electron = (tune_peak - tune_base)/2000
-set threshold_v = "$&threshold"
-set per_electron_v = "$&per_electron"
-echo "vth_v = $&threshold"
-alter @vvth[pwl] = [ 0 $&threshold ]
-alter @isignal[pulse] = [ 0 0 100n 0.2n 0.2n 1.8n 1 ]
+* peak of 2000 e- from the sensor with vth out of reach
+alter vcharge_level dc = 2000
+let out_of_reach = baseline + 0.3
+alter @vvth[pwl] = [ 0 $&out_of_reach ]
+set running = 1
+set slot_v = 10u
+delete all
+stop when time > $slot_v
+tran 2n 91u 0 100n
+meas tran tune_peak max v(out) from=1u to=2u
+let upper = tune_peak
+let lower = tune_peak - 0.015
+set bisect_low_v = "$&lower"
+set bisect_high_v = "$&upper"
+
+* bisect vth until mid code just fires on the same charge within the window
+set bisect_charge = 0
+set bisect_steps = 8
+.endc
+.include $ROOT/benches/include/bisect.spice
+.control
+set vth_tuned_v = "$bisect_result_v"
+echo "vth_v = $vth_tuned_v"
+
+* back to the header's own mismatch, with the tuned threshold
+alterparam vth_v = $vth_tuned_v
+alterparam MC_MM_SWITCH = $mm_header_v
+reset
 .endc

@@ -1,0 +1,147 @@
+#!/usr/bin/env python3
+# Crossing runs and their record
+import argparse
+import csv
+import datetime
+import os
+import subprocess
+import sys
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+
+from measure.enc import MeasureError
+
+CONFIG = "crossings/crossings.toml"
+
+
+def read_config(path):
+    """Bench names, corner names and rows of the crossing configuration."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such file")
+    with open(path, "rb") as handle:
+        config = tomllib.load(handle)
+    try:
+        benches = [bench["name"] for bench in config["bench"]]
+        corners = [corner["name"] for corner in config["corner"]]
+        rows = config["spec"]
+    except KeyError as missing:
+        raise MeasureError(f"{path}: no {missing} section") from None
+    return benches, corners, rows
+
+
+def read_values(path):
+    """Each row's value at each corner, from signoff's values.csv."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such file")
+    values = {}
+    with open(path, newline="") as handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
+            raise MeasureError(f"{path}: header lacks row, where and value")
+        for number, record in enumerate(reader, 2):
+            try:
+                values[(record["row"], record["where"])] = float(record["value"])
+            except (TypeError, ValueError):
+                raise MeasureError(f"{path}:{number}: unreadable value {record.get('value')!r}") from None
+    return values
+
+
+def limit_text(row):
+    low, high = row.get("min"), row.get("max")
+    if low is not None and high is not None:
+        return f"{low} to {high}"
+    if low is not None:
+        return f"at least {low}"
+    if high is not None:
+        return f"at most {high}"
+    return "no limit"
+
+
+def holds(row, value):
+    low, high = row.get("min"), row.get("max")
+    return (low is None or value >= low) and (high is None or value <= high)
+
+
+def table(rows, corners, values):
+    """Markdown table of every row at every corner, with a list of the misses."""
+    lines = ["| Row | Limit | " + " | ".join(corners) + " |",
+             "|---|---|" + "---|" * len(corners)]
+    misses = []
+    for row in rows:
+        cells = []
+        for corner in corners:
+            value = values.get((row["name"], corner))
+            if value is None:
+                cells.append("not run")
+                misses.append(f"{row['name']} at {corner}: no figure")
+                continue
+            mark = ""
+            if not holds(row, value):
+                mark = " (missed)"
+                misses.append(f"{row['name']} at {corner}: {value:.4g} {row.get('unit', '')}".rstrip())
+            cells.append(f"{value:.4g}{mark}")
+        unit = f" ({row['unit']})" if row.get("unit") else ""
+        lines.append(f"| {row['about']}{unit} | {limit_text(row)} | " + " | ".join(cells) + " |")
+    return lines, misses
+
+
+def run_bench(bench, out):
+    print(f"crossings: running {bench}", flush=True)
+    result = subprocess.run(["signoff", "sim", CONFIG, bench, "--out", out],
+                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    with open(os.path.join(os.path.dirname(out), f"{bench}.log"), "w") as handle:
+        handle.write(result.stdout)
+    print(f"crossings: {bench} finished with status {result.returncode}", flush=True)
+    return result.returncode
+
+
+def commit():
+    try:
+        return subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True,
+                              check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "an unknown commit"
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--build", default="build/crossings")
+    parser.add_argument("--out", default="doc/crossings.md")
+    parser.add_argument("--jobs", type=int, default=4)
+    arguments = parser.parse_args()
+    try:
+        benches, corners, rows = read_config(CONFIG)
+        os.makedirs(arguments.build, exist_ok=True)
+        outs = {bench: os.path.join(arguments.build, bench) for bench in benches}
+        with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
+            statuses = dict(zip(benches, pool.map(lambda bench: run_bench(bench, outs[bench]), benches)))
+        values = {}
+        for bench in benches:
+            values.update(read_values(os.path.join(outs[bench], "spec", "values.csv")))
+        lines, misses = table(rows, corners, values)
+    except MeasureError as error:
+        print(f"crossings: {error}", file=sys.stderr)
+        return 1
+    failed = [bench for bench, status in statuses.items() if status != 0]
+    day = datetime.date.today().isoformat()
+    with open(arguments.out, "w") as handle:
+        handle.write("# Crossing runs\n\n")
+        handle.write("This file is written by `make crossings` (`measure/crossings.py`), which runs every bench of "
+                     f"`{CONFIG}` once at each of its corners with `signoff sim`. ")
+        handle.write("The corners cross the specification's ranges beyond the four locked corners. The preamp, the "
+                     "discriminator and the trim DAC are simulated from their extracted layouts, the other blocks "
+                     "from their schematics with the estimated wire loads between blocks.\n\n")
+        handle.write(f"Made on {day} from commit {commit()}.\n\n")
+        handle.write("\n".join(lines) + "\n\n")
+        if misses:
+            handle.write("Figures outside a limit or missing:\n\n" + "".join(f"- {miss}\n" for miss in misses))
+        else:
+            handle.write("Every figure is inside its limit.\n")
+        if failed:
+            handle.write("\nBenches whose run failed: " + ", ".join(failed) + ".\n")
+    print(f"crossings: wrote {arguments.out}, {len(misses)} figures outside a limit or missing")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
