@@ -24,9 +24,9 @@ alter @isignal[pulse] = [ 0 0.375u 100n 0.2n 0.2n 1.8n 1 ]
 tran 1n 2u 0 2n
 meas tran base avg v(out) from=50n to=100n
 meas tran peak max v(out) from=100n to=2u
-* time of the largest sample, which a crossing measure at the peak itself can miss
-let at_peak = v(out) ge peak
-let peak_time = vecmax(time*at_peak)
+* first sample within 1 uV of the peak, which a crossing measure at the peak itself can miss
+let near_peak = v(out) ge peak - 1u
+let peak_time = vecmin(time + (1 - near_peak))
 echo "0.75 $&base $&peak" >> gain_points.txt
 let height_three = (peak - base)*1e3
 let peaking = (peak_time - 100n)*1e9

@@ -2,13 +2,14 @@
 .include $ROOT/benches/include/frame.spice
 Xchannel in out vref vth iref inj vinj_hi vinj_lo clear code4 code3 code2 code1 code0 hit hit_q vdda vddd vss channel
 .param cycle=10u
-Vclear clear_source 0 PULSE({vdd} 0 0.98u 1n 1n 9.018u {cycle})
 
-* The controller's inj runs only for the search and its check, so that the injection switches do
-* not slow the threshold searches.
-Vinj_shape inj_shape 0 PULSE(0 1 1u 1n 1n 1.499u {cycle})
-Vinj_enable inj_enable 0 0
-Binj inj_source 0 V = v(inj_enable)*v(inj_shape)
+* The controller's clear and inj run only for the search and its check, so that their edges do not
+* slow the threshold searches. clear holds the latch in reset meanwhile.
+Vclear_shape clear_shape 0 PULSE({vdd} 0 0.98u 1n 1n 9.018u {cycle})
+Vinj_shape inj_shape 0 PULSE(0 {vdd} 1u 1n 1n 1.499u {cycle})
+Vsearch_enable search_enable 0 0
+Bclear clear_source 0 V = {vdd} - v(search_enable)*({vdd} - v(clear_shape))
+Binj inj_source 0 V = v(search_enable)*v(inj_shape)
 
 .include $ROOT/benches/include/windows.spice
 .include $ROOT/benches/include/tune.spice
@@ -58,7 +59,7 @@ echo "threshold at code 31: $code_full_v e-"
 
 * search and its check with Cinj at 2000 e-
 alter @vinj_lo[pwl] = [ 0 $search_low_v ]
-alter vinj_enable dc = $supply_v
+alter vsearch_enable dc = 1
 .endc
 .include $ROOT/benches/include/search.spice
 .include $ROOT/benches/include/search_check.spice
@@ -66,7 +67,7 @@ alter vinj_enable dc = $supply_v
 
 * threshold at the searched code
 alter @vinj_lo[pwl] = [ 0 $injection_high_v ]
-alter vinj_enable dc = 0
+alter vsearch_enable dc = 0
 set bisect_low_v = 1000
 set bisect_high_v = 3000
 set bisect_steps = 8

@@ -162,7 +162,8 @@ draw outside the sign-off seeds and run at the crossings of the specification's 
      - The clean-clone CI took 31 min on a slower 8-core host, trim runs 117 to 185 s each.
      - moderate
      - Every threshold search runs in 10 us slots of one transient, each charge given back 1.5 us
-       after it, instead of one transient with its own operating point per step.
+       after it, instead of one transient with its own operating point per step, and the
+       controller's clear and inj run only while the search needs them.
      - Trim run and CI times recorded in the README.
    * - 20
      - The revised ENC budget summed to 116.5 e-, not the 104 e- it stated.
@@ -181,8 +182,11 @@ draw outside the sign-off seeds and run at the crossings of the specification's 
      - A search-error row held to within 0.25 LSB above 2000 e- fails correct searches, because a
        1 x 1 um Cinj has 0.47% mismatch (9 e-).
      - moderate
-     - The row rechecks the searched code and the next one up through Cinj.
-     - Own ``search_errors`` row.
+     - The row rechecks the searched code with 2010 e- and the next code up with 1990 e- through
+       Cinj. A threshold within a few electrons of 2000 e- is decided either way by the slots
+       before it, and the 10 e- either side keep such a correct search from failing while a
+       search a code off still fails.
+     - Own ``search_errors`` row; ``doc/notes/bench-threshold-slots.md``.
    * - 23
      - Extraction renumbers devices, so the op_margin bench's device probes fail once layouts are
        used.

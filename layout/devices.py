@@ -185,6 +185,67 @@ def mos(cell, kind, w, l, fingers=1, x=0.0, y=0.0, gate="top"):
     return Mos(strips, gates, diff, bounds(shapes + strips + gates), li_strips)
 
 
+def contact_strip(cell, center, y, w, metal=True):
+    """Contact a diffusion strip centred at x = center with licon and li, and mcon and met1 unless metal is
+    false; returns (met1 or None, li)."""
+    licons = [add(cell, "licon", square(center, cy, CONTACT))
+              for cy in centers(y + 0.04, y + w - 0.04, CONTACT, CONTACT_SPACE)]
+    li = add(cell, "li", box(center - CONTACT / 2, min(licons[0].y0 - 0.08, y),
+                             center + CONTACT / 2, max(licons[-1].y1 + 0.08, y + w)))
+    if not metal:
+        return None, li
+    mcons = [add(cell, "mcon", square(center, cy, CONTACT))
+             for cy in centers(li.y0, li.y1, CONTACT, MCON_SPACE)]
+    metal = add(cell, "met1", box(center - CONTACT / 2 - 0.03, min(mcons[0].y0 - 0.06, y),
+                                  center + CONTACT / 2 + 0.03, max(mcons[-1].y1 + 0.06, y + w)))
+    return metal, li
+
+
+def mos_line(cell, kind, w, strips, fingers, y=0.0, gate="top", li_only=()):
+    """Draw single-finger devices on one diffusion that runs from the first contacted strip to the last.
+
+    strips holds the x centres of the contacted strips, left to right. fingers holds (left, l, head) for
+    each gate, where head is the x centre of its gate contact. A head may sit off its finger to clear its
+    neighbour's, and a gap between a finger and the next strip stays as plain diffusion of that strip.
+    Strips whose index is in li_only stop at li, and their entry in Mos.strips is that li.
+    """
+    pmos = kind.startswith("pfet")
+    diff = add(cell, "diff", box(strips[0] - STRIP / 2, y, strips[-1] + STRIP / 2, y + w))
+    shapes = [diff]
+
+    # Contact the strips
+    metals, li_strips = [], []
+    for index, center in enumerate(strips):
+        metal, li = contact_strip(cell, center, y, w, metal=index not in li_only)
+        metals.append(metal or li)
+        li_strips.append(li)
+
+    # Draw each finger with its own gate contact
+    top = gate == "top"
+    gates = []
+    for left, l, head in fingers:
+        low = y - (ENDCAP if top else GATE_GAP)
+        high = y + w + (GATE_GAP if top else ENDCAP)
+        shapes.append(add(cell, "poly", box(left, low, left + l, high)))
+        bottom = y + w + GATE_GAP if top else y - GATE_GAP - 2 * 0.08 - CONTACT
+        cy = bottom + 0.08 + CONTACT / 2
+        cut = add(cell, "licon", square(head, cy, CONTACT))
+        shapes.append(add(cell, "poly", bounds([cut.grow(0.08), box(left, cy, left + l, cy)])))
+        shapes.append(add(cell, "npc", cut.grow(0.1)))
+        add(cell, "li", cut.grow(0.08))
+        add(cell, "mcon", cut)
+        gates.append(add(cell, "met1", cut.grow(0.06)))
+
+    # Add implants and well
+    shapes.append(add(cell, "psdm" if pmos else "nsdm", diff.grow(IMPLANT)))
+    if kind.endswith("lvt"):
+        shapes.append(add(cell, "lvtn", diff.grow(LVT)))
+    if pmos:
+        shapes.append(add(cell, "nwell", diff.grow(max(WELL, (NWELL_WIDTH - diff.width) / 2),
+                                                   max(WELL, (NWELL_WIDTH - diff.height) / 2))))
+    return Mos(metals, gates, diff, bounds(shapes + metals + gates), li_strips)
+
+
 @dataclass
 class Tap:
     metal: Box

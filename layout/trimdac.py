@@ -7,7 +7,7 @@ import sys
 import gdstk
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from devices import STRIP, add, box, label, mos, render, tap, via  # noqa: E402
+from devices import STRIP, add, box, label, mos, mos_line, render, square, tap, via  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 OUTPUT = os.path.join(ROOT, "build", "gds", "trimdac.gds")
@@ -23,11 +23,18 @@ ROW_TOP = 3.25
 TAP_SPACE = 0.4
 TAP_AFTER = (4, 8, 12, 17)
 
-# Steering switches, one pair a unit above its drain strip
+# Steering switches, one pair a unit above its drain
+# The pair packs inwards from the trim_n strip, which stays under its metal 3 line, so no strip carries
+# spare diffusion. Its gate contacts move apart to keep poly and npc spacing at this short pitch.
 SWITCH_W = 0.42
-SWITCH_L = 0.5
+SWITCH_L = 0.15
 SWITCH_PITCH = STRIP + SWITCH_L
+HEAD_SHIFT = 0.13
 SWITCH_Y = 1.95
+JOG_DROP = 0.3
+
+# Trim and shield lines step by the pitch that the unit drains keep from the centre
+LINE_PITCH = 0.79
 
 # Vertical lines on metal 3, offsets from the array centre
 TRIM_WIDTH = 0.3
@@ -35,7 +42,7 @@ SHIELD_WIDTH = 0.3
 CODE_WIDTH = 0.3
 CODE_FIRST = 3.8
 CODE_PITCH = 0.8
-SHIELD_INNER = SWITCH_PITCH
+SHIELD_INNER = LINE_PITCH
 SHIELD_OUTER = 3.0
 
 # Gate shields on met2 under each code bundle
@@ -104,7 +111,7 @@ def draw_array(cell):
     """Draw the unit array with its dummy ring, taps, vss and vbn buses. Returns the layout anchors."""
     left = 0.0
     core_left = left + UNIT_WIDTH + OUTER_GAP
-    core_right = core_left + UNIT_WIDTH + 2 * SWITCH_PITCH - STRIP
+    core_right = core_left + UNIT_WIDTH + 2 * LINE_PITCH - STRIP
     columns = [left, core_left, core_right, core_right + UNIT_WIDTH + OUTER_GAP]
     right = columns[-1] + UNIT_WIDTH
     centre = (core_left + UNIT_WIDTH + core_right) / 2
@@ -157,6 +164,38 @@ def draw_array(cell):
     return {"bases": bases, "tap_y": tap_y, "centre": centre, "units": units}
 
 
+def drop(cell, x, y, bottom):
+    """Stack vias from bottom up to a trim line on metal 3 that passes over (x, y).
+
+    The metal 3 pad stays at its enclosure, because the line meets the minimum area.
+    """
+    via(cell, x, y, bottom, "met2")
+    add(cell, "via2", square(x, y, 0.2))
+    add(cell, "met2", square(x, y, 0.37))
+    add(cell, "met3", square(x, y, 0.33))
+
+
+def switch_pair(cell, centre, sign, y):
+    """Draw one unit's switch pair on the side of the centre line given by sign.
+
+    Returns the trim_p, drain and trim_n strips and the n-side and p-side gates.
+    """
+    outer = 2 * LINE_PITCH
+    strips = sorted(centre + sign * (outer - index * SWITCH_PITCH) for index in range(3))
+
+    # Place each finger between two strips, the n-side contact outwards and the p-side one inwards
+    fingers = []
+    for index, shift in ((1, HEAD_SHIFT), (2, -HEAD_SHIFT)):
+        inner = outer - index * SWITCH_PITCH + STRIP / 2
+        edges = (centre + sign * inner, centre + sign * (inner + SWITCH_L))
+        fingers.append((min(edges), SWITCH_L, centre + sign * (inner + SWITCH_L / 2 + shift)))
+    line = mos_line(cell, "nfet_01v8", SWITCH_W, strips, fingers, y=y, gate="top",
+                    li_only=(0, 1) if sign > 0 else (1, 2))
+    trim_p, drain, trim_n = line.strips if sign > 0 else line.strips[::-1]
+    gate_n, gate_p = line.gates
+    return trim_p, drain, trim_n, gate_n, gate_p
+
+
 def draw_switches(cell, anchors):
     """Draw each unit's switch pair above its drain and the trim, shield and code lines over the array."""
     centre, bases, tap_y = anchors["centre"], anchors["bases"], anchors["tap_y"]
@@ -170,7 +209,6 @@ def draw_switches(cell, anchors):
     trim_top = bases[-2] + SWITCH_Y + SWITCH_W
 
     # Draw switches and stubs row by row
-    # The p-side switches of a row share the trim_p strip on the centre line.
     for row in range(1, len(bases) - 1):
         base = bases[row]
         y = base + SWITCH_Y
@@ -192,30 +230,24 @@ def draw_switches(cell, anchors):
             bit, unit = anchors["units"][(row, column)]
             drain = unit.strips[2] if column == 1 else unit.strips[0]
 
-            # Place the pair with its shared strip over the unit drain
-            if sign < 0:
-                switch_n = mos(cell, "nfet_01v8", SWITCH_W, SWITCH_L, x=centre - 2 * SWITCH_PITCH - STRIP / 2,
-                               y=y, gate="top")
-                switch_p = mos(cell, "nfet_01v8", SWITCH_W, SWITCH_L, x=centre - SWITCH_PITCH - STRIP / 2,
-                               y=y, gate="top")
-                trim_n_strip, drain_strip = switch_n.strips
-                trim_p_strip = switch_p.strips[1]
-            else:
-                switch_p = mos(cell, "nfet_01v8", SWITCH_W, SWITCH_L, x=centre - STRIP / 2, y=y, gate="top")
-                switch_n = mos(cell, "nfet_01v8", SWITCH_W, SWITCH_L, x=centre + SWITCH_PITCH - STRIP / 2,
-                               y=y, gate="top")
-                drain_strip, trim_n_strip = switch_n.strips
-                trim_p_strip = switch_p.strips[0]
+            # Place the pair beside the unit drain
+            trim_p_strip, drain_strip, trim_n_strip, gate_n, gate_p = switch_pair(cell, centre, sign, y)
 
-            # Join the unit drain to the switches' shared strip
-            add(cell, "met1", box(drain.x0 + 0.03, drain.y1 - 0.1, drain.x1 - 0.03, drain_strip.y0 + 0.1))
+            # Join the unit drain to the switches' drain strip on li, jogging under the trim_p strip
+            # The drain strip carries no metal 1, which would couple it to the trim_n strip beside it.
+            jog = y - JOG_DROP
+            vertical(cell, "li", drain.cx, drain.y1 - 0.1, jog + 0.085, 0.17)
+            horizontal(cell, "li", jog, min(drain.cx, drain_strip.cx) - 0.085,
+                       max(drain.cx, drain_strip.cx) + 0.085, 0.17)
+            vertical(cell, "li", drain_strip.cx, jog - 0.085, drain_strip.y0 + 0.1, 0.17)
 
-            # Drop the trim lines onto their strips
-            via(cell, trim_n_strip.cx, trim_n_strip.cy, "met1", "met3")
-            via(cell, trim_p_strip.cx, trim_p_strip.cy, "met1", "met3")
+            # Drop the trim lines onto their strips, trim_p through an li bridge to the centre line
+            # A metal 1 bridge would couple trim_p to the trim_n strip, with no drain metal between them.
+            drop(cell, trim_n_strip.cx, trim_n_strip.cy, "met1")
+            horizontal(cell, "li", trim_p_strip.cy, centre, trim_p_strip.cx, 0.17)
+            drop(cell, centre, trim_p_strip.cy, "li")
 
             # Take the n-side gate out on met1 and the p-side gate on met2
-            gate_n, gate_p = switch_n.gates[0], switch_p.gates[0]
             target_n = code_x[(column, f"code{bit}")]
             target_p = code_x[(column, f"code{bit}_bar")]
             horizontal(cell, "met1", gate_n.cy, target_n, gate_n.cx, 0.23)
@@ -229,15 +261,15 @@ def draw_switches(cell, anchors):
     # Run trim lines and shields
     join_y = bases[0] + 2.5
     for sign in (-1, 1):
-        vertical(cell, "met3", centre + sign * 2 * SWITCH_PITCH, join_y, trim_top, TRIM_WIDTH)
+        vertical(cell, "met3", centre + sign * 2 * LINE_PITCH, join_y, trim_top, TRIM_WIDTH)
         vertical(cell, "met3", centre + sign * SHIELD_INNER, trim_bottom, tap_y[-1] + 0.25, SHIELD_WIDTH)
         vertical(cell, "met3", centre + sign * SHIELD_OUTER, tap_y[0] - 0.25, tap_y[-1] + 0.25, SHIELD_WIDTH)
         for y in tap_y:
             via(cell, centre + sign * SHIELD_OUTER, y, "met1", "met3")
             if y > trim_bottom:
                 via(cell, centre + sign * SHIELD_INNER, y, "met1", "met3")
-    horizontal(cell, "met3", join_y, centre - 2 * SWITCH_PITCH - TRIM_WIDTH / 2,
-               centre + 2 * SWITCH_PITCH + TRIM_WIDTH / 2, TRIM_WIDTH)
+    horizontal(cell, "met3", join_y, centre - 2 * LINE_PITCH - TRIM_WIDTH / 2,
+               centre + 2 * LINE_PITCH + TRIM_WIDTH / 2, TRIM_WIDTH)
     label(cell, "met3", "trim_n", centre, join_y)
     vertical(cell, "met3", centre, trim_bottom, tap_y[-1] + 0.25, TRIM_WIDTH)
     label(cell, "met3", "trim_p", centre, tap_y[-1])

@@ -96,11 +96,17 @@ def run_bench(bench, out):
 
 
 def commit():
+    """The commit that was run, and whether the files that make the figures differed from it."""
     try:
-        return subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True,
+        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True,
                               check=True).stdout.strip()
+        changed = subprocess.run(["git", "status", "--porcelain", "--", "cells", "benches", "layout", "crossings",
+                                  "signoff", "measure"], capture_output=True, text=True, check=True).stdout
     except (OSError, subprocess.CalledProcessError):
         return "an unknown commit"
+    if changed.strip():
+        return f"commit {head} with uncommitted changes to {len(changed.splitlines())} files that make the figures"
+    return f"commit {head}"
 
 
 def main():
@@ -108,13 +114,15 @@ def main():
     parser.add_argument("--build", default="build/crossings")
     parser.add_argument("--out", default="doc/crossings.md")
     parser.add_argument("--jobs", type=int, default=4)
+    parser.add_argument("--no-run", action="store_true", help="record the runs already in the build folder")
     arguments = parser.parse_args()
     try:
         benches, corners, rows = read_config(CONFIG)
         os.makedirs(arguments.build, exist_ok=True)
         outs = {bench: os.path.join(arguments.build, bench) for bench in benches}
-        with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
-            statuses = dict(zip(benches, pool.map(lambda bench: run_bench(bench, outs[bench]), benches)))
+        if not arguments.no_run:
+            with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
+                list(pool.map(lambda bench: run_bench(bench, outs[bench]), benches))
         values = {}
         for bench in benches:
             values.update(read_values(os.path.join(outs[bench], "spec", "values.csv")))
@@ -122,7 +130,8 @@ def main():
     except MeasureError as error:
         print(f"crossings: {error}", file=sys.stderr)
         return 1
-    failed = [bench for bench, status in statuses.items() if status != 0]
+    # signoff sim also exits non-zero when a row is missed, so only a figure that is missing counts as a failed run
+    failed = sorted({miss.split(" at ")[0] for miss in misses if miss.endswith("no figure")})
     day = datetime.date.today().isoformat()
     with open(arguments.out, "w") as handle:
         handle.write("# Crossing runs\n\n")
@@ -131,14 +140,15 @@ def main():
         handle.write("The corners cross the specification's ranges beyond the four locked corners. The preamp, the "
                      "discriminator and the trim DAC are simulated from their extracted layouts, the other blocks "
                      "from their schematics with the estimated wire loads between blocks.\n\n")
-        handle.write(f"Made on {day} from commit {commit()}.\n\n")
+        handle.write(f"Made on {day} from {commit()}.\n\n")
         handle.write("\n".join(lines) + "\n\n")
         if misses:
             handle.write("Figures outside a limit or missing:\n\n" + "".join(f"- {miss}\n" for miss in misses))
         else:
             handle.write("Every figure is inside its limit.\n")
         if failed:
-            handle.write("\nBenches whose run failed: " + ", ".join(failed) + ".\n")
+            handle.write("\nRows with a corner that gave no figure: " + ", ".join(failed) + ". Their runs are in "
+                         f"`{arguments.build}`.\n")
     print(f"crossings: wrote {arguments.out}, {len(misses)} figures outside a limit or missing")
     return 1 if failed else 0
 

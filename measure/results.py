@@ -24,8 +24,13 @@ def read_table(path):
     return lines
 
 
+NETLISTS = ("The preamp, the discriminator and the trim DAC are simulated from their extracted layouts, the bias, "
+            "injection and hit latch from their schematics, with estimated wire loads between blocks. signoff's "
+            "status column names such a mix the schematic.")
+
+
 def block(lines, run):
-    return "\n".join([BEGIN, "", f"Made by {run}. Every figure is from the schematic with estimated wire loads.", "",
+    return "\n".join([BEGIN, "", f"Made by {run}. {NETLISTS}", "",
                       *lines, "", END])
 
 

@@ -33,19 +33,20 @@ Rinj_lo vinj_lo_source vinj_lo 1k
 Cinj_lo vinj_lo 0 1p
 
 * sensor: diode capacitance, leakage and signal drawn out of in
-Cdiode in 0 300f
+* The last femtofarad of the 300 fF is Csignal below.
+Cdiode in 0 299f
 Ileak in 0 {ileak}
 Isignal in 0 PULSE(0 0 100n 0.2n 0.2n 1.8n 1) AC 1
 
 * Threshold searches run in 10 us slots. Each slot's charge in electrons is the level on
-* charge_level, and it is given back 1.5 us later, so the next slot starts from the baseline. The
-* pulse shapes are never altered, because an altered pulse loses its breakpoints and its charge
-* then follows the time step.
+* charge_level, drawn out of in through 1 fF of the diode's capacitance by a 2 ns ramp at 1 us, and
+* given back by the opposite ramp at 2.5 us, so the next slot starts from the baseline. A capacitor
+* delivers its charge whatever the time steps, while a current pulse whose edges the solver steps
+* over does not.
 Vcharge_level charge_level 0 0
-Vcharge_shape charge_shape 0 PULSE(0 1 1u 0.2n 0.2n 1.8n 10u)
-Vreturn_shape return_shape 0 PULSE(0 1 2.5u 0.2n 0.2n 1.8n 10u)
-Bcharge in 0 I = v(charge_level)*1.602176634e-19/2e-9*v(charge_shape)
-Breturn 0 in I = v(charge_level)*1.602176634e-19/2e-9*v(return_shape)
+Vcharge_shape charge_shape 0 PULSE(0 1 1u 2n 2n 1.498u 10u)
+Bcharge charge_drive 0 V = -v(charge_level)*1.602176634e-19/1e-15*v(charge_shape)
+Csignal charge_drive in 1f
 
 * pixel register and controller outputs with real edges
 Vcode4 code4_source 0 {code4_v}

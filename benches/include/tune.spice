@@ -31,7 +31,7 @@ set running = 1
 set slot_v = 10u
 delete all
 stop when time > $slot_v
-tran 2n 91u 0 100n
+tran 2n 91u 0 250n
 meas tran tune_peak max v(out) from=1u to=2u
 let upper = tune_peak
 let lower = tune_peak - 0.015

@@ -14,11 +14,11 @@ DUITRA is one pixel channel of a monolithic tracker chip on SKY130. A deep n-wel
  iref --> [ bias ] --> gate voltages for every block
 ```
 
-Every block is a hand-written SPICE subcircuit on the kit's devices (nfet_01v8, nfet_01v8_lvt, pfet_01v8, cap_mim_m3_1 and, in the hit latch and discriminator output, the kit's standard cells). The design, the operating point and the sizing are described in [doc/datasheet.md](doc/datasheet.md).
+Every block is a hand-written SPICE subcircuit on the kit's devices (nfet_01v8, nfet_01v8_lvt, pfet_01v8, cap_mim_m3_1 and, at the discriminator output, the kit's sky130_fd_sc_hd__inv_1). The preamp, the discriminator and the trim DAC are drawn by short gdstk scripts in `layout/`, and the channel is simulated with those three blocks extracted. The design, the operating point, the sizing and the layouts are described in [doc/datasheet.md](doc/datasheet.md).
 
 ## Results
 
-The table below is copied from the sign-off tool's `spec/table.md` by `measure/results.py`. Each row is the worst case over the corners named in `signoff/duitra.limits.toml` (tt at 1.8 V and 27 C, ss_cold at 1.7 V and 0 C, ff_hot at 1.9 V and 70 C), and the dispersion rows are sigmas over 30 fixed-seed mismatch samples per corner.
+The table below is copied from the sign-off tool's `spec/table.md` by `measure/results.py`. Each row is the worst case over the corners named in `signoff/duitra.limits.toml` (tt at 1.8 V and 27 C, ss_cold at 1.7 V and 0 C with high passives, ff_hot at 1.9 V and 70 C with low passives, fs_hot at 1.7 V and 70 C with high passives), and the dispersion rows are sigmas over 30 fixed-seed mismatch samples per corner.
 
 <!-- results begin -->
 

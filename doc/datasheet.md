@@ -1,8 +1,8 @@
 # DUITRA channel datasheet
 
-DUITRA is a trimmed charge-sensitive pixel channel for a SKY130 monolithic tracker. Charge collected on the deep n-well diode is integrated on a 2 x 2 um MIM feedback capacitor by a folded-cascode preamplifier with an NMOS source follower. A Krummenacher network discharges the capacitor at constant current, so the output returns to its baseline linearly, and the same slow loop sets the baseline to vref and sinks the sensor leakage. A continuous-time discriminator compares the output with a global threshold vth, and a 5-bit current-steering DAC in the discriminator's load moves each channel's threshold. A test-charge capacitor with its switch and a hit latch let a shared controller search each channel's trim code.
+DUITRA is a trimmed charge-sensitive pixel channel for a SKY130 monolithic tracker. Charge collected on the deep n-well diode is integrated on a 2 x 2 um MIM feedback capacitor by a folded-cascode preamplifier with an NMOS source follower. A Krummenacher network discharges the capacitor at constant current, so the output returns to its baseline linearly, and the same slow loop holds the baseline near vref and sinks the sensor leakage. A continuous-time discriminator compares the output with a global threshold vth, and a 5-bit current-steering DAC in the discriminator's load moves each channel's threshold. A test-charge capacitor with its switch and a hit latch let a shared controller search each channel's trim code.
 
-All figures in this document are from the schematic netlists in `cells/` with the estimated wire loads of `cells/wires.spice`. Nothing is drawn or extracted yet. The results, noise and limitation sections come from `signoff run signoff/duitra.toml` as run by `.ci/run`. In the block sections, gm/ID values are read from the tt tables of `sizing/tables.py`, and branch currents, voltages and capacitances come from the block-level working decks of the first cut at tt, which drove one block from ideal bench sources and are not kept.
+The preamp, the discriminator and the trim DAC are drawn, and every channel figure in this document is simulated with those three blocks extracted from their layouts (capacitance only), while the bias, injection and hit latch stay schematics with the estimated wire loads of `cells/wires.spice` between blocks. The results, noise and limitation sections come from `signoff run signoff/duitra.toml` as run by `.ci/run`, the block rows from `signoff run` on `signoff/preamp.toml`, `signoff/discriminator.toml`, `signoff/trimdac.toml` and `signoff/opmargin.toml`. In the block sections, gm/ID values are read from the tt tables of `sizing/tables.py`.
 
 ## Sign conventions
 
@@ -14,7 +14,7 @@ Charge is given in electrons and is positive for collected electrons. The sensor
 |---|---|---|---|
 | in | analog | vdda | sensor node, gate of the input device |
 | out | analog out | vdda | preamplifier output, discriminator input |
-| vref | analog in | vdda | baseline reference, 0.60 V |
+| vref | analog in | vdda | baseline reference, 0.56 V |
 | vth | analog in | vdda | global threshold |
 | iref | current in | vdda | 1 uA reference current into the bias block |
 | inj | digital in | vddd | high while the test charge is applied |
@@ -27,11 +27,13 @@ Charge is given in electrons and is positive for collected electrons. The sensor
 
 ## Normal operation
 
-At rest the Krummenacher loop holds `out` at vref plus the shift that the leakage causes, 2 n U_T atanh(I_L/I_K). A charge Q raises `out` by about Q/CF with a peaking time of 140 to 200 ns, and the network pulls it back at I_K/CF, about 0.1 V/us. The discriminator's `hit` is high while `out` is above vth plus the trim offset, and the hit latch holds the first rising edge of `hit` until `clear`.
+At rest the Krummenacher loop holds `out` about 40 mV above vref, near 0.60 V. The mirror returns a third of its diode current, so the pair settles with three quarters of its 1.5 nA tail in the device on `out` and a quarter in the device on `in`, and the leakage moves that split a little. A charge Q raises `out` by about Q/CF with a peaking time of 90 to 190 ns. The device on `in` then turns off and the mirror output, a third of the tail, pulls `out` back at about 0.04 V/us with the leakage. The return undershoots the baseline by 2 to 5 mV after 2000 e- and by 5 to 8 mV after 10 fC, and has settled within 0.02 mV 10 us after a charge that is given back. The figure shows `out` at the four corners.
 
-The global threshold is set as a chip's global tune would set it: vth = vref + (baseline with the leakage minus baseline without) + (peak of the response to 2000 e-). The channel's own baseline offset is not removed, so it stays in the untrimmed spread that the trim DAC takes out.
+![Pulse response at the four corners](plots/pulse_response.png)
 
-A higher trim code raises the threshold. Mid code is 16. The trim search runs from the top bit: it sets the bit, holds `clear` through a 1 us DAC wait, releases `clear` one 50 MHz clock before `inj`, drives `inj` high for 0.5 us with a step that injects 2000 e- through Cinj, reads `hit_q` 1 us after `inj` rises, and keeps the bit when the channel fired. It then waits 7 us after `inj` falls, so a bit takes 10 us and a search 50 us. The step is set from the injection capacitor of the corner (2.645 fF at tt, 3.457 fF at ss_cold and 1.981 fF at ff_hot), without its mismatch.
+The global threshold is set as a chip's global tune would set it, once for the corner and never from the channel itself. The bench switches the kit's mismatch off, bisects vth until the mismatch-free channel at mid code (16) with 100 pA of leakage fires on 2000 e- from the sensor within 1 us, and restores the mismatch and the tuned vth for the channel under test. Each channel's baseline, gain and discriminator offsets therefore stay in its untrimmed spread, and the untrimmed thresholds centre on 2000 e-.
+
+A higher trim code raises the threshold. The trim search runs from the top bit, one 10 us slot a bit: the bit is set while `clear` holds the hit latch through a 1 us DAC wait, `clear` falls one 50 MHz clock before `inj` rises, `inj` injects 2000 e- through Cinj, `hit_q` is read 1 us after `inj` rises, and `inj` falls 0.5 us after the read. The bit is kept when the channel fired. The step is set from the injection capacitor of the corner (2.645 fF at tt, 3.457 fF at ss_cold and fs_hot, 1.981 fF at ff_hot) without its mismatch. A threshold is the smallest charge from the sensor that sets `hit` within 1 us of the charge, and the search, its check and every threshold measurement use that one window.
 
 ## Preamplifier
 
@@ -44,15 +46,15 @@ A higher trim code raises the threshold. Mid code is 16. The trim search runs fr
 | Compensation XCC | cap_mim_m3_1 7 x 7 um, about 100 fF on `high` | sets the 1 fC peaking time near 200 ns, which the series noise needs |
 | Follower XM6 | nfet_01v8_lvt 5/1 at 1 uA, body on its source | in its own p-well, VGS 0.40 to 0.49 V, which puts `high` near 1.05 V |
 | Feedback XCF | cap_mim_m3_1 2 x 2 um | 9.25 fF at tt, 7.5 to 11.2 fF over the cap corners |
-| Krummenacher pair XMK1, XMK2 | nfet_01v8 1/4 | weak inversion at 0.5 nA each |
-| Krummenacher tail XMT1 to XMT5 | five nfet_01v8 1/8 in series | mirrored at 1/25 from five parallel 1/8 devices in the bias block, 1.0 to 1.1 nA over the corners |
-| Krummenacher mirror XMP1, XMP2 | pfet_01v8 1/8 | long, to keep its current noise low |
+| Krummenacher pair XMK1, XMK2 | nfet_01v8 1/4, two fingers, common-centroid | weak inversion at 1.2 and 0.3 nA with the leakage |
+| Krummenacher tail XMT1 to XMT5 | five nfet_01v8 1/8 in series | mirrored at 1/15 from three parallel 1/8 devices in the bias block, 1.5 nA |
+| Krummenacher mirror XMP1 to XMP4 | pfet_01v8 1/4, a diode and three units in series | returns a third of the diode current, so less shot noise reaches `in` (see the notes). 1/4 units settle within one search slot and keep the baseline sigma near 3.6 mV. |
 
-The feedback network sits on its own port `fb`, which `channel.spice` joins to `out`, so that the loop bench can break the loop between the follower and the feedback network.
+The input device is drawn as four fingers and the folding source as four rows of 0.5/8 fingers, each with dummies, and the follower sits in its own p-well over a deep n-well, ringed by an n-well on vdda. The feedback network sits on its own port `fb`, which `channel.spice` joins to `out`, so that the loop bench can break the loop between the follower and the feedback network.
 
 ## Bias
 
-The bench's 1 uA enters a diode of four nfet_01v8 1/2 units. A pfet_01v8 0.5/8 unit at 0.25 uA sets `vbp_src`, and pfet units feed `vbn_disc` (two units into the nfet_01v8 2/2 reference unit, 0.5 uA), `vbn_snk` (one unit into a 0.5/16 diode) and the Krummenacher chain (ten units in series, 23 nA, into five 1/8 diodes). `vbn_cas` comes from two stacked nfet 1/2 diodes at 0.12 uA, and `vbp_cas` from a pfet 0.42/2 diode over three 0.42/14 devices in triode. Each gate line except `vbn_cas` is filtered by long nfet devices in series with their gates on vdda and a MIM capacitor: 2 pF on `vbp_src`, 1 pF on `vbn_snk`, 0.45 pF on each cascode gate and 0.2 pF on `vbn_krum`. Without the filters the bias noise dominated the channel (see the notes). The bias block draws about 2.25 uA including iref and holds about 2100 um2 of MIM capacitance.
+The bench's 1 uA enters a diode of four nfet_01v8 1/2 units. A pfet_01v8 0.5/8 unit at 0.25 uA sets `vbp_src`, and pfet units feed `vbn_disc` (two units into the nfet_01v8 2/2 reference unit, 0.5 uA), `vbn_snk` (one unit into a 0.5/16 diode) and the Krummenacher chain (ten units in series, 23 nA, into three 1/8 diodes). `vbn_cas` comes from two stacked nfet 1/2 diodes at 0.12 uA, and `vbp_cas` from a pfet 0.42/2 diode over three 0.42/14 devices in triode. Each gate line except `vbn_cas` is filtered by long nfet devices in series with their gates on vdda and a MIM capacitor: 2 pF on `vbp_src`, 1 pF on `vbn_snk`, 0.45 pF on each cascode gate and 0.2 pF on `vbn_krum`. Without the filters the bias noise dominated the channel (see the notes). The bias block draws about 2.25 uA including iref and holds about 2100 um2 of MIM capacitance.
 
 | Net | Function |
 |---|---|
@@ -69,26 +71,28 @@ An nfet_01v8_lvt pair drives a pfet_01v8 mirror, a pfet_01v8 common-source stage
 
 | Group | Devices | Reason |
 |---|---|---|
-| Input pair XM1, XM2 | nfet_01v8_lvt 40/1, two fingers | gm/ID 27 /V at 0.95 uA, about 1.2 mV of offset from 40 um2 of gate. The two fingers share one drain diffusion, because the drain capacitance of `trim_n` sets the delay. |
-| Mirror load XM3, XM4 | pfet_01v8 16/4 | VSG 1.16 V at ss_cold keeps `trim_p` at 0.54 V for a 0.85 V input, about 0.7 mV of offset referred to the input |
+| Input pair XM1, XM2 | nfet_01v8_lvt 40/1, two fingers, A B B A with dummies | gm/ID 27 /V at 0.95 uA, about 1.2 mV of offset from 40 um2 of gate. XM2 sits inside, so its two fingers share one drain diffusion, because the drain capacitance of `trim_n` sets the delay. |
+| Mirror load XM3, XM4 | pfet_01v8 16/4, two fingers, A B B A with dummies | VSG 1.16 V at ss_cold keeps `trim_p` at 0.54 V for a 0.85 V input, about 0.7 mV of offset referred to the input |
 | Tail XM5 to XM8 | four nfet_01v8 2/2 units | 1.88 uA |
 | Gain stage XM11, XM9, XM10 | pfet_01v8 0.74/1, two 2/2 sink units | The gain device is five times weaker than the mirror in W/L, so `trim_n` balances near `trim_p` and the mid-code trip stays within 0.5 mV of vth. |
 
 ## Trim DAC
 
-The DAC steers 31 unit currents into `trim_p` or `trim_n`. A set bit sends its units to `trim_n`, so the pair must carry more current on the `out` side to balance, and the threshold rises. The total current is constant. The half range is the DAC current over the pair's transconductance, which grows with absolute temperature, so it is smallest at ss_cold.
+The DAC steers 31 unit currents into `trim_p` or `trim_n`. A set bit sends its units to `trim_n`, so the pair must carry more current on the `out` side to balance, and the threshold rises. The total current is constant. The half range is the DAC current over the pair's transconductance, which grows with absolute temperature, so it is smallest in electrons where the sensitivity is highest.
 
 | Group | Devices | Reason |
 |---|---|---|
-| Unit | two nfet_01v8 1/20 in series on `vbn_disc`, 31 units | 16.7 nA at tt, 0.52 uA full scale (0.26 of the tail). 40 um2 of gate a unit. A single 0.42/20 device fails the model's parameter check at ss_cold. |
-| Switches | nfet_01v8 0.5/0.5, one a side a bit | pass the unit drains to the load nodes |
+| Unit | two nfet_01v8 1/20 in series on `vbn_disc`, 31 units | 16.7 nA at tt, 0.52 uA full scale (0.28 of the tail). 40 um2 of gate a unit. A single 0.42/20 device fails the model's parameter check at ss_cold. |
+| Switches | nfet_01v8 0.42/0.15, a pair at every unit | Each unit switches at its own drain, so no long wire moves between `trim_n` and `trim_p` with the code (see the notes). Minimum length keeps the channel charge that the on switches add to `trim_n` small. |
 | Gate drive | nfet_01v8 0.42/0.15, pfet_01v8 0.84/0.15 | one inverter a bit on vddd makes the complement |
+
+The units form a common-centroid array with a ring of dummy units, the 16 MSB units spread over every other row and the smaller bits placed about the centre. `trim_n` and `trim_p` run on metal 3 over the switches, with vss lines between them and beside the code lines, and vss plates under the code lines keep their edges off `vbn_disc`.
 
 ## Injection and hit latch
 
-Cinj is one cap_mim_m3_1 of 1 x 1 um, the smallest that the kit's rules allow, with its top plate on `in`. Two transmission gates (nfet_01v8 1/0.15, pfet_01v8 2/0.15) move the bottom plate from vinj_hi to vinj_lo while `inj` is high, driven break-before-make by NOR gates of minimum devices, so the switch charge goes to the vinj sources and never to `in`. 2000 e- needs a step of 0.121 V at tt, 0.093 V at ss_cold and 0.162 V at ff_hot.
+Cinj is one cap_mim_m3_1 of 1 x 1 um, the smallest that the kit's rules allow, with its top plate on `in`. Two transmission gates (nfet_01v8 1/0.15, pfet_01v8 2/0.15) move the bottom plate from vinj_hi to vinj_lo while `inj` is high, driven break-before-make by NOR gates of minimum devices, so the switch charge goes to the vinj sources and never to `in`. 2000 e- needs a step of 0.121 V at tt, 0.093 V at ss_cold and fs_hot and 0.162 V at ff_hot.
 
-The hit latch is sky130_fd_sc_hd__dfrtp_1 clocked by `hit` with D tied to vddd, and sky130_fd_sc_hd__inv_1 turns `clear` into its RESET_B.
+The hit latch is a set-reset latch of two NOR gates of minimum devices with their junction areas, set by `hit` and reset by `clear`, and a two-inverter buffer drives `hit_q`. `clear` wins while both are high, so a channel that still fires when `clear` falls sets `hit_q` at once. The kit's flip-flop, simulated without node capacitance, changed state with no clock edge (see the notes).
 
 ## Results by corner
 
