@@ -2,7 +2,7 @@
 
 This file is written by `make crossings` (`measure/crossings.py`), which runs every bench of `crossings/crossings.toml` once at each of its corners with `signoff sim`. The corners cross the specification's ranges beyond the four locked corners. The preamp, the discriminator and the trim DAC are simulated from their extracted layouts, the other blocks from their schematics with the estimated wire loads between blocks.
 
-Made on 2026-12-21 from commit daf7690.
+Made on 2026-12-21 from commit 2170581.
 
 | Row | Limit | ff_hot_low | ss_cold_high | ss_cold_low_rc | ff_hot_high_rc | sf_cold | fs_hot_high |
 |---|---|---|---|---|---|---|---|

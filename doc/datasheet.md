@@ -96,49 +96,85 @@ The hit latch is a set-reset latch of two NOR gates of minimum devices with thei
 
 ## Results by corner
 
-These figures come from the run that made the README's table (`.ci/run` on a clean clone of commit 21d744b, schematic). The dispersion rows are sigmas of 30 fixed-seed mismatch samples; the others are nominal.
+These figures come from `signoff run signoff/duitra.toml` on this machine for commit 2170581, with the preamp, discriminator and trim DAC extracted, and `.ci/run` on a clean clone reproduces them. The dispersion rows are sigmas of 30 fixed-seed mismatch samples, the others are nominal. The drain margins come from `signoff run signoff/opmargin.toml`, which keeps every block a schematic because extraction renumbers the devices.
 
-| Figure | tt | ss_cold | ff_hot | Limit |
-|---|---|---|---|---|
-| ENC at 300 fF (e-) | 107.8 | 107.2 | 111.2 | 120 |
-| Charge sensitivity (mV/fC) | 121.8 | 96.7 | 153.1 | 60 to 160 |
-| Peaking time at 0.75 fC (ns) | 193 | 142 | 203 | |
-| Dispersion after trim (e-) | 38.8 | 30.3 | 19.4 | 40 |
-| Dispersion before trim (e-) | 201.7 | 250.5 | 163.8 | |
-| Untrimmed offset over half range, sigma | 0.179 | 0.192 | 0.168 | 0.3333 |
-| Fire delay at 1 fC (ns) | 74.0 | 73.8 | 77.9 | 400 |
-| Return after 4 fC, 100 pA (us) | 8.37 | 8.88 | 7.97 | 20 |
-| Loop phase margin (deg) | 72.7 at 4.35 MHz | 70.9 at 4.92 MHz | 74.6 at 3.67 MHz | 45 |
-| Open-loop gain (dB) | 82.4 | 77.3 | 83.9 | 70 |
-| Start-up to 10 mV (us) | 165 | 207 | 120 | 1000 |
-| Smallest drain margin (mV) | 84 | 71 | 94 | 50 |
-| Channel power (uW) | 28.9 | | | 36 |
-| Wrong hit decisions, test charges | 0 | | | 0 |
-| Wrong decisions, search and hit train | 0 | 0 | 0 | 0 |
+| Figure | tt | ss_cold | ff_hot | fs_hot | Limit |
+|---|---|---|---|---|---|
+| ENC at 300 fF (e-) | 103.4 | 102.7 | 106.6 | 116.0 | 120 |
+| Charge sensitivity (mV/fC) | 113.5 | 90.9 | 138.9 | 89.1 | 60 to 160 |
+| Peaking time at 0.75 fC (ns) | 156 | 173 | 158 | 189 | |
+| Dispersion after trim (e-) | 25.2 | 27.9 | 20.7 | 24.8 | 40 |
+| Dispersion before trim (e-) | 281 | 337 | 236 | 365 | |
+| Untrimmed offset over half range, mean minus and plus three sigma | -0.67 to 0.62 | -0.73 to 0.68 | -0.62 to 0.58 | -0.76 to 0.69 | -1 to 1 |
+| Search errors in 30 samples | 0 | 0 | 0 | 0 | 0 |
+| Fire delay at 1 fC (ns) | 104 | 103 | 110 | 120 | 400 |
+| Return after 4 fC, 100 pA (us) | 6.57 | 6.79 | 6.39 | 7.10 | 20 |
+| Undershoot after 2000 e- (mV) | 3.7 | 3.3 | 4.8 | 2.2 | |
+| Undershoot after 10 fC (mV) | 6.6 | 6.5 | 8.1 | 4.8 | |
+| Loop phase margin (deg) | 71.1 at 4.07 MHz | 69.4 at 4.53 MHz | 73.0 at 3.50 MHz | 70.8 at 4.01 MHz | 45 |
+| Open-loop gain (dB) | 82.9 | 78.5 | 84.2 | 75.1 | 70 |
+| Start-up to 10 mV (us) | 234 | 292 | 167 | 257 | 1000 |
+| Smallest drain margin (mV, schematic) | 84 | 71 | 94 | 105 | 50 |
+| Channel power (uW) | 28.9 | | | | 36 |
+| Wrong hit decisions, test charges | 0 | | | | 0 |
+| Wrong decisions, search and hit train | 0 | 0 | 0 | 0 | 0 |
 
-The smallest drain margin is always the folding source XM2, whose 38 long fingers need 0.28 V of saturation voltage. The Krummenacher tail stack keeps 112 mV over the top device's saturation voltage at ss_cold, and the Krummenacher device on `in` keeps 130 mV at ff_hot. The ENC is the `.noise` output at `trim_n` with the discriminator pair balanced at the baseline, integrated from 1 kHz to 1 GHz, over the peak response of the same node to 20 e-. Leakage shot noise of 100 pA is included at every corner.
+The peaking time at ss_cold is from the gain bench after its peak search was mended, at the same commit. The smallest drain margin is always the folding source XM2, whose 38 long fingers need 0.28 V of saturation voltage. The Krummenacher tail stack keeps 89 mV over the top device's saturation voltage at ss_cold, and the Krummenacher device on `in` keeps 158 mV at ff_hot. The ENC is the `.noise` output at `trim_n` with the discriminator pair balanced at the baseline, integrated from 1 kHz to 1 GHz, over the peak response of the same node to 20 e-. Leakage shot noise of 100 pA is included at every corner.
+
+![Thresholds before and after trim, and the searched codes, at each corner](plots/dispersion.png)
+
+The histograms are made by `make report` (`measure/dispersion.py`) from the same run. The untrimmed thresholds centre on 2000 e- (means of 1955 to 1978 e-), and the searched codes on mid scale (9 to 25). Sample 12 is the low outlier at every corner (981 to 1344 e-, 2.6 to 2.7 sigma): its baseline sits 13 mV above the mismatch-free channel's at tt, from the Krummenacher pair and mirror, and the search trims it to codes 24 and 25 like any other sample.
+
+The own rows of the drawn blocks, from `signoff run` on their configurations with the extracted layouts, are below. The discriminator's delay is taken for inp stepping 50 mV past vth with the trim DAC at mid code (see the notes).
+
+| Row | tt | ss_cold | ff_hot | fs_hot | Limit |
+|---|---|---|---|---|---|
+| Preamp open-loop gain, preamp alone (dB) | 82.9 | 78.5 | 84.2 | 75.1 | at least 70 |
+| Discriminator delay at 50 mV overdrive (ns) | 76.3 | 71.7 | 84.9 | 84.8 | at most 100 |
+| Trim DAC smallest step (LSB) | 0.989 | 0.990 | 0.987 | 0.988 | at least 0.5 |
+
+The crossings of the specification's ranges beyond these four corners are in `doc/crossings.md`. Every channel row holds there. The discriminator's own delay row misses at three of them (up to 124 ns at fs, 1.9 V and 70 C), which `signoff/pending` lists.
 
 ## Noise by device
 
-The noise bench prints each device's share of the ENC from ngspice's integrated noise of that device at `trim_n`. At tt:
+The noise bench prints each device's share of the ENC from ngspice's integrated noise of that device at `trim_n`. With the layouts extracted the devices are renumbered, so this table is from the schematic at fs_hot (`signoff sim signoff/duitra.toml noise --corner fs_hot --schematic`, 109.4 e- against 116.0 e- extracted):
 
 | Device | Share (e-) |
 |---|---|
-| Krummenacher device on `in` (XMK2) | 52.8 |
-| Krummenacher device on `out` (XMK1) | 47.8 |
-| Krummenacher mirror output (XMP2) | 37.3 |
-| Krummenacher tail, top device (XMT1) | 36.5 |
-| Input device (XM1) | 35.5 |
-| Bias reference mirror (bias XN1) | 18.8 |
-| Folding source (XM2) | 15.8 |
-| Krummenacher tail, second device (XMT2) | 14.4 |
-| Quadrature sum of all 218 devices | 104.8 |
+| Krummenacher device on `in` (XMK2) | 61.5 |
+| Krummenacher device on `out` (XMK1) | 41.2 |
+| Input device (XM1) | 37.2 |
+| Krummenacher mirror output, lower unit (XMP2) | 32.5 |
+| Krummenacher tail, top device (XMT1) | 25.4 |
+| Krummenacher mirror output, upper units (XMP3, XMP4) | 22.3 each |
+| Folding source (XM2) | 17.0 |
+| Bias reference mirror (bias XN1) | 16.6 |
+| Krummenacher mirror diode (XMP1) | 16.3 |
+| Quadrature sum of all 252 devices | 106.2 |
 
-The Krummenacher network gives about 88 e- of the 108 e-, as the design review expected for a shaperless front end: its noise integrates down to the network's own pole, whatever its current. A lower figure needs a larger CF or a quieter network, not a better input device.
+The Krummenacher network gives about 90 e- of the 109 e-, as expected for a shaperless front end: its noise integrates down to the network's own pole, whatever its current. The one-to-three mirror keeps only a quarter of the tail in the device on `in`, and with the 1.5 nA tail it took 14 e- off the first design at this corner on the schematic. Extraction adds about 6% through the capacitance of the trim DAC and its wiring on `trim_n`, which slows the first stage of the discriminator and lowers the signal there more than the noise.
+
+## Layout
+
+The three drawn blocks are written by `make layout` (`layout/preamp.py`, `layout/discriminator.py`, `layout/trimdac.py`, with the device module `layout/devices.py`) into `build/gds/`. Each is clean in the kit's KLayout deck and in Magic's rules, matches its schematic in LVS, and is extracted with capacitance only by `signoff`.
+
+| Block | Area (um2) | Matching |
+|---|---|---|
+| preamp | 2789 | Krummenacher pair common-centroid with dummies, input device and folding source arrayed with dummies, mirror units in a row with dummies, follower in an isolated p-well |
+| discriminator | 1135 | input pair and mirror A B B A with dummies, kit inverter placed from the kit's GDS |
+| trimdac | 13553 | 31 units in a common-centroid array with a ring of dummies, MSB units spread, a switch pair at every unit |
+
+![preamp layout](plots/preamp_layout.png)
+
+![discriminator layout](plots/discriminator_layout.png)
+
+![trim DAC layout](plots/trimdac_layout.png)
+
+The pictures are made by each script's `--png` option through KLayout's Python module.
 
 ## Limitations
 
-The untrimmed thresholds sit about 350 e- above the 2000 e- target on average, so the searched codes centre near 11 and the trim range is used asymmetrically (codes 4 to 17 over the three corners). Near threshold the discriminator needs more than 0.5 us to decide, so an injected charge only about 100 e- over the threshold can be cut off by the return edge of the injection; two of the 30 tt samples trim one code low for this reason (see the notes). The bias block holds about 2100 um2 of MIM filter capacitance. Only the schematic is simulated; no layout is drawn.
+The ENC at fs_hot is 116.0 e- on the extracted layout, 3% inside the 120 e- row, and the 102 e- aimed for is not reached: the Krummenacher floor at the largest CF leaves little room, and the mirror size that would lower it further costs baseline spread. The return undershoots the baseline by 2 to 5 mV after 2000 e- for about 4 us, so a hit in that time sees its threshold raised by up to about 220 e- (4.8 mV at ff_hot). The recheck of the searched code fires 2010 e- at the code and 1990 e- at the next one up, because a threshold within a few electrons of 2000 e- is decided either way by the slots before it (see the notes). A charge just over threshold decides late: the discriminator's own delay is 72 to 85 ns at 50 mV of overdrive and 170 to 212 ns at 10 mV. The bias block holds about 2100 um2 of MIM filter capacitance and is not drawn, and neither are the injection circuit and the hit latch.
 
 ## Design notes
 
