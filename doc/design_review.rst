@@ -143,14 +143,15 @@ draw outside the sign-off seeds and run at the crossings of the specification's 
        paired heat with low capacitance.
      - serious
      - Fourth corner fs_hot. The Krummenacher mirror returns a third of its diode current, so the
-       pair's device on in carries a quarter of the tail and less shot noise reaches in (106 e- at
-       fs_hot on the schematic).
+       pair's device on in carries a quarter of the tail and less shot noise reaches in (109 e- at
+       fs_hot on the schematic, 116 e- with the three blocks extracted).
      - ``enc`` row at fs_hot; the noise table at fs_hot in the datasheet.
    * - 17
      - After 2000 e- the output undershot the baseline by 4 to 6 mV for about 5 us.
      - moderate
-     - The mirror of 1/4 units settles within 0.1 mV 10 us after a 2000 e- pulse. The pulse
-       response at the four corners is plotted in the datasheet.
+     - The mirror of 1/4 units at a 1.5 nA tail leaves 2 to 5 mV of undershoot, gone within
+       0.02 mV 10 us after a 2000 e- pulse that is given back. The pulse response at the four
+       corners is plotted in the datasheet and the undershoot printed by the pulse bench.
      - ``recovery`` row; datasheet pulse curves; ``search_errors``, which fails when a slot's
        residual moves a decision.
    * - 18

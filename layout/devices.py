@@ -132,7 +132,6 @@ class Mos:
 
 def mos(cell, kind, w, l, fingers=1, x=0.0, y=0.0, gate="top"):
     """Draw a MOS device with vertical gates; the diffusion starts at (x, y)."""
-    pmos = kind.startswith("pfet")
     pitch = STRIP + l
     diff = add(cell, "diff", box(x, y, x + fingers * pitch + STRIP, y + w))
     shapes = [diff]
@@ -176,13 +175,20 @@ def mos(cell, kind, w, l, fingers=1, x=0.0, y=0.0, gate="top"):
         gates.append(add(cell, "met1", cuts.grow(0.06)))
 
     # Add implants and well
-    shapes.append(add(cell, "psdm" if pmos else "nsdm", diff.grow(IMPLANT)))
+    shapes += implants(cell, kind, diff)
+    return Mos(strips, gates, diff, bounds(shapes + strips + gates), li_strips)
+
+
+def implants(cell, kind, diff):
+    """Draw the implant of a device's diffusion, lvtn for an lvt device and the n-well of a pfet."""
+    pmos = kind.startswith("pfet")
+    shapes = [add(cell, "psdm" if pmos else "nsdm", diff.grow(IMPLANT))]
     if kind.endswith("lvt"):
         shapes.append(add(cell, "lvtn", diff.grow(LVT)))
     if pmos:
         shapes.append(add(cell, "nwell", diff.grow(max(WELL, (NWELL_WIDTH - diff.width) / 2),
                                                    max(WELL, (NWELL_WIDTH - diff.height) / 2))))
-    return Mos(strips, gates, diff, bounds(shapes + strips + gates), li_strips)
+    return shapes
 
 
 def contact_strip(cell, center, y, w, metal=True):
@@ -209,7 +215,6 @@ def mos_line(cell, kind, w, strips, fingers, y=0.0, gate="top", li_only=()):
     neighbour's, and a gap between a finger and the next strip stays as plain diffusion of that strip.
     Strips whose index is in li_only stop at li, and their entry in Mos.strips is that li.
     """
-    pmos = kind.startswith("pfet")
     diff = add(cell, "diff", box(strips[0] - STRIP / 2, y, strips[-1] + STRIP / 2, y + w))
     shapes = [diff]
 
@@ -237,12 +242,7 @@ def mos_line(cell, kind, w, strips, fingers, y=0.0, gate="top", li_only=()):
         gates.append(add(cell, "met1", cut.grow(0.06)))
 
     # Add implants and well
-    shapes.append(add(cell, "psdm" if pmos else "nsdm", diff.grow(IMPLANT)))
-    if kind.endswith("lvt"):
-        shapes.append(add(cell, "lvtn", diff.grow(LVT)))
-    if pmos:
-        shapes.append(add(cell, "nwell", diff.grow(max(WELL, (NWELL_WIDTH - diff.width) / 2),
-                                                   max(WELL, (NWELL_WIDTH - diff.height) / 2))))
+    shapes += implants(cell, kind, diff)
     return Mos(metals, gates, diff, bounds(shapes + metals + gates), li_strips)
 
 

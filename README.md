@@ -22,44 +22,48 @@ The table below is copied from the sign-off tool's `spec/table.md` by `measure/r
 
 <!-- results begin -->
 
-Made by `.ci/run` (`make check`, `signoff run signoff/duitra.toml`) on a clean clone of commit 21d744b on 2026-12-21. Every figure is from the schematic with estimated wire loads.
+Made by `.ci/run` (`make check`, `signoff run signoff/duitra.toml`) on a clean clone of commit 6d35f95 on 2026-12-21. The preamp, the discriminator and the trim DAC are simulated from their extracted layouts, the bias, injection and hit latch from their schematics, with estimated wire loads between blocks. signoff's status column names such a mix the schematic.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Equivalent noise charge at 300 fF, .noise over the discriminator bandwidth | at most 120 | 111.2 | e- | ff_hot | 107.2 | 111.2 | met on the schematic |
-| Equivalent noise charge, stretch | at most 80 | 111.2 | e- | ff_hot | 107.2 | 111.2 | missed on the schematic (stretch) |
-| Charge sensitivity at the discriminator input | at least 60, at most 160 | 153.07 | mV/fC | ff_hot | 96.666 | 153.07 | met on the schematic |
-| Threshold dispersion after trim at 2000 e-, with the searched codes | at most 40 | 38.77 | e- | tt, sigma of 30 samples | 19.423 | 38.77 | met on the schematic |
-| Threshold dispersion before trim, mid code | no limit | 201.67 | e- | tt, sigma of 30 samples | 163.84 | 250.47 | measured on the schematic (stretch) |
-| Untrimmed threshold offset over the trim half range; 1/3 covers three sigma | at most 0.3333 | 0.19198 |  | ss_cold, sigma of 30 samples | 0.16825 | 0.19198 | met on the schematic |
-| Discriminator fires on 1 fC at the 2000 e- threshold | at most 400 | 77.91 | ns | ff_hot | 73.84 | 77.91 | met on the schematic |
-| Return within 10 mV of baseline after 4 fC with 100 pA leakage | at most 20 | 8.8845 | us | ss_cold | 7.9676 | 8.8845 | met on the schematic |
-| Channel power, idle | at most 36 | 28.869 | uW | tt | 28.869 | 28.869 | met on the schematic |
+| Equivalent noise charge at 300 fF, .noise over the discriminator bandwidth | at most 120 | 116 | e- | fs_hot | 102.7 | 116 | met on the schematic |
+| Equivalent noise charge, stretch | at most 80 | 116 | e- | fs_hot | 102.7 | 116 | missed on the schematic (stretch) |
+| Charge sensitivity at the discriminator input | at least 60, at most 160 | 138.9 | mV/fC | ff_hot | 89.096 | 138.9 | met on the schematic |
+| Threshold dispersion after trim at 2000 e-, with the searched codes | at most 40 | 27.942 | e- | ss_cold, sigma of 30 samples | 20.656 | 27.942 | met on the schematic |
+| Threshold dispersion before trim, mid code | no limit | 281.07 | e- | tt, sigma of 30 samples | 236.44 | 365.22 | measured on the schematic (stretch) |
+| Untrimmed threshold offset over the trim half range; the mean plus and minus three sigma lies inside the range | at least -1, at most 1 | -0.76365 |  | fs_hot, 3sigma of 30 samples | -0.76365 | 0.69351 | met on the schematic |
+| Discriminator fires on 1 fC at the 2000 e- threshold | at most 400 | 120.18 | ns | fs_hot | 102.6 | 120.18 | met on the schematic |
+| Return within 10 mV of baseline after 4 fC with 100 pA leakage | at most 20 | 7.1038 | us | fs_hot | 6.3937 | 7.1038 | met on the schematic |
+| Channel power, idle | at most 36 | 28.866 | uW | tt | 28.866 | 28.866 | met on the schematic |
 | Wrong hit decisions for test charges through the injection circuit | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Whole channel with its logic: trim search, then a hit train | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Preamplifier loop phase margin at 300 fF | at least 45 | 70.908 | deg | ss_cold | 70.908 | 74.636 | met on the schematic |
-| Baseline within 10 mV of its final value after a supply ramp | at most 1000 | 206.8 | us | ss_cold | 120.39 | 206.8 | met on the schematic |
+| Preamplifier loop phase margin at 300 fF | at least 45 | 69.351 | deg | ss_cold | 69.351 | 72.994 | met on the schematic |
+| Baseline within 10 mV of its final value after a supply ramp | at most 1000 | 291.74 | us | ss_cold | 167.3 | 291.74 | met on the schematic |
 | Verilog-A model charge sensitivity against the transistors | at most 5 |  | % |  |  |  | not measured |
 | Self-checking controller bench failures | at most 0 |  |  |  |  |  | not measured |
 | Unknown controller outputs after reset | at most 0 |  |  |  |  |  | not measured |
 | Worst setup slack at 50 MHz, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Worst hold slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Routing and DRC violations of the controller | at most 0 |  |  |  |  |  | not measured |
-| Smallest VDS minus VDSAT of the signal-path transistors | at least 50 | 71.29 | mV | ss_cold | 71.29 | 94.236 | met on the schematic |
-| Preamplifier open-loop gain at low frequency | at least 70 | 77.322 | dB | ss_cold | 77.322 | 83.93 | met on the schematic |
-| Threshold of each sample at mid code, for the dispersion report | no limit | 2462.4 | e- | tt sample 1 | 1850.1 | 2816.9 | measured on the schematic (stretch) |
-| Threshold of each sample at its searched code, for the dispersion report | no limit | 1955.6 | e- | tt sample 1 | 1806.1 | 2028.8 | measured on the schematic (stretch) |
-| Searched trim code of each sample, for the dispersion report | no limit | 9 |  | tt sample 1 | 4 | 17 | measured on the schematic (stretch) |
+| Wrong or disagreeing decisions when 2000 e- through Cinj is rechecked at the searched code and the next one up | at most 0 | 0 |  | tt sample 1 | 0 | 0 | met on the schematic |
+| Preamplifier open-loop gain at low frequency | at least 70 | 75.051 | dB | fs_hot | 75.051 | 84.248 | met on the schematic |
+| Largest undershoot of the baseline within 30 us after 2000 e- | no limit | 3.6771 | mV | tt | 2.203 | 4.7823 | measured on the schematic (stretch) |
+| Largest undershoot of the baseline within 30 us after 10 fC | no limit | 6.6274 | mV | tt | 4.7758 | 8.0633 | measured on the schematic (stretch) |
+| Threshold of each sample at mid code, for the dispersion report | no limit | 1893.8 | e- | tt sample 1 | 981.25 | 2656.2 | measured on the schematic (stretch) |
+| Threshold of each sample at its searched code, for the dispersion report | no limit | 1980.5 | e- | tt sample 1 | 1894.5 | 2003.9 | measured on the schematic (stretch) |
+| Searched trim code of each sample, for the dispersion report | no limit | 17 |  | tt sample 1 | 9 | 25 | measured on the schematic (stretch) |
 
 <!-- results end -->
 
-Every binding row of the specification that the transistor netlists can be judged on is met at tt, ss_cold and ff_hot on the schematic. The noise stretch row (80 e-) is missed, as the design review expected: in the noise bench's per-device table at tt the Krummenacher pair, mirror and tail add up to about 88 e- by themselves. The rows of the Verilog-A model, the controller's bench and its flow are not measured yet. Those rows, and the parts that are not built yet (model, controller RTL and flow, the three layouts and the four planted faults), are listed with their reasons in `signoff/pending`, which `make check` prints at its end.
+Every binding row of the specification that the transistor netlists can be judged on is met at the four corners, with the preamp, the discriminator and the trim DAC extracted. The own rows hold too: `search_errors` (every searched code rechecked through Cinj) and the open-loop gain above, the drain margins of `signoff/opmargin.toml` (71 mV at worst, schematic) and the drawn blocks' own rows in `signoff/preamp.toml`, `signoff/discriminator.toml` and `signoff/trimdac.toml`, which also hold their DRC and LVS. The noise stretch row (80 e-) is missed, as the design review expected, and the 102 e- aimed for at fs_hot is not reached (116 e- extracted). The rows of the Verilog-A model, the controller's bench and its flow are not measured yet. Those rows, the parts that are not built yet (model, controller RTL and flow, and the planted faults that come with them) and the discriminator delay missed at three crossings are listed with their reasons in `signoff/pending`, which `make check` prints at its end.
 
 ![Thresholds before and after trim, and the searched codes, at each corner](doc/plots/dispersion.png)
 
-The histograms are made by `make report` (`measure/dispersion.py`) from the `values.csv` of the same run. The untrimmed thresholds sit about 350 e- above 2000 e- on average, because a charge at the tuned threshold crosses it only at its peak and the discriminator needs a few millivolts of overdrive to fire in that time. The search takes that offset out with codes near 11 instead of 16.
+The histograms are made by `make report` (`measure/dispersion.py`) from the `values.csv` of the same run. The global tune runs on the mismatch-free channel, so the untrimmed thresholds centre on 2000 e- and the searched codes on mid scale.
 
-In the same run one trim run (one mismatch sample: global tune, two bisections, two threshold ramps and a 50 us search) took 50 to 96 s of one core (median 63 s), the 90 trim runs filled 12.8 of the 13 minutes that the whole of `.ci/run` took on 8 cores. On a 2-core machine expect about four times as long.
+In the same run one trim run (one mismatch sample: the global tune and 35 decision slots of 10 us in one transient, with three blocks extracted) took 18 to 23 s with eight runs side by side (median 19.5 s), and the whole of `.ci/run` took 6 min 27 s on this 8-core host, about 5 min 40 s of it in `signoff run signoff/duitra.toml`. On a 2-core machine expect about four times as long.
+
+## Sign-off
 
 ## Sign-off
 
@@ -68,21 +72,25 @@ The project is judged by `signoff`, a required tool that must be on your `PATH` 
 | Command | What it does |
 |---|---|
 | `make signoff` | runs `signoff run signoff/duitra.toml` |
-| `make check` | builds the sizing tables, runs the measurement tests, runs `signoff run` on every configuration in `signoff/`, writes the dispersion report and prints `signoff/pending` |
+| `make check` | builds the sizing tables and the layouts, runs the measurement tests, runs `signoff run` on every configuration in `signoff/`, writes the dispersion report and prints `signoff/pending` |
 | `make tables` | writes the gm/ID, fT and inverter delay tables into `build/sizing/` |
-| `make report` | writes the dispersion histograms and table into `build/report/` from the last sign-off run |
+| `make layout` | draws the preamp, the discriminator and the trim DAC into `build/gds/` |
+| `make report` | writes the dispersion histograms and table and the pulse response plot into `build/report/` from the last sign-off run |
+| `make crossings` | runs the channel benches and the blocks' own benches at the crossings of `crossings/crossings.toml` and writes `doc/crossings.md`; not part of CI |
 | `signoff sim signoff/duitra.toml BENCH --corner tt` | runs one bench at one corner while you work |
 
-`.ci/run` installs the Python packages it uses (pytest, numpy, matplotlib) and calls `make check`.
+`.ci/run` installs the Python packages it uses (pytest, numpy, matplotlib, gdstk) and calls `make check`. The layout pictures need KLayout's Python module, which `make` does not call.
 
 ## Repository
 
 | Folder | Content |
 |---|---|
-| cells | one subcircuit a file: bias, preamp, discriminator, trimdac, injection, hitlatch, plus `channel.spice` that wires them and `wires.spice` with the estimated wire loads |
-| benches | one ngspice deck a bench, and `benches/include` with the common bench frame, the global threshold tune, the trim search and the bisection |
+| cells | one subcircuit a file: bias, preamp, discriminator, trimdac, injection, hitlatch, plus `channel.spice` that wires them and `wires.spice` with the estimated wire loads between blocks |
+| layout | the gdstk scripts of the preamp, the discriminator and the trim DAC, and `devices.py`, which draws one MOS device, a MIM capacitor, taps and vias |
+| crossings | the configuration of the crossing runs |
+| benches | one ngspice deck a bench, and `benches/include` with the common bench frame, the global threshold tune, the slot-based bisection, the trim search and its check |
 | sizing | `tables.py`, the gm/ID and delay tables |
-| measure | ENC, sensitivity, dispersion report and README table scripts |
-| tests | tests of the measurement scripts, with their inputs in `tests/cases` |
-| signoff | the locked limits, the configuration and the pending list |
-| doc | datasheet, design review table and design notes |
+| measure | ENC, sensitivity, dispersion report, pulse plot, crossing record and README table scripts |
+| tests | tests of the measurement scripts, with their inputs in `tests/cases`, and the planted faults in `tests/faults` |
+| signoff | the locked limits, the channel's configuration, the drawn blocks' and the drain margins' configurations, and the pending list |
+| doc | datasheet, design review table, crossing record, design notes and plots |
