@@ -14,12 +14,12 @@ OUTPUT = os.path.join(ROOT, "build", "gds", "trimdac.gds")
 PLOT = os.path.join(ROOT, "doc", "plots", "trimdac_layout.png")
 
 # Unit array
-UNIT_W = 1.0
+UNIT_W = 1.12
 UNIT_L = 20.0
 UNIT_WIDTH = 2 * (STRIP + UNIT_L) + STRIP
 OUTER_GAP = 1.6
-ROW_PITCH = 3.4
-ROW_TOP = 3.25
+ROW_PITCH = UNIT_W + 2.4
+ROW_TOP = UNIT_W + 2.25
 TAP_SPACE = 0.4
 TAP_AFTER = (4, 8, 12, 17)
 
@@ -30,7 +30,7 @@ SWITCH_W = 0.42
 SWITCH_L = 0.15
 SWITCH_PITCH = STRIP + SWITCH_L
 HEAD_SHIFT = 0.13
-SWITCH_Y = 1.95
+SWITCH_Y = UNIT_W + 0.95
 JOG_DROP = 0.3
 
 # Trim and shield lines step by the pitch that the unit drains keep from the centre
@@ -205,7 +205,7 @@ def draw_switches(cell, anchors):
         for index, name in enumerate(bundles[column]):
             code_x[(column, name)] = centre + sign * (CODE_FIRST + index * CODE_PITCH)
     reach = {key: -1e9 for key in code_x}
-    trim_bottom = bases[1] + 1.6
+    trim_bottom = bases[1] + UNIT_W + 0.6
     trim_top = bases[-2] + SWITCH_Y + SWITCH_W
 
     # Draw switches and stubs row by row
@@ -217,13 +217,13 @@ def draw_switches(cell, anchors):
             # Code lines over the gates would kick vbn_disc, which also biases the discriminator, at every code change.
             near = centre + sign * GATE_SHIELD_INNER
             far = centre + sign * (CODE_FIRST + (len(bundles[column]) - 1) * CODE_PITCH + GATE_SHIELD_MARGIN)
-            add(cell, "met2", box(near, base - 0.25, far, base + 2.45))
+            add(cell, "met2", box(near, base - 0.25, far, base + UNIT_W + 1.45))
             via(cell, centre + sign * SHIELD_OUTER, base + 0.8, "met2", "met3")
 
             # Guard the gate stubs from the gate bar below
-            add(cell, "met1", box(near, base + 2.18, far, base + 2.43))
+            add(cell, "met1", box(near, base + UNIT_W + 1.18, far, base + UNIT_W + 1.43))
             for x in (near + sign * 0.3, far - sign * 0.3):
-                via(cell, x, base + 2.305, "met1", "met2")
+                via(cell, x, base + UNIT_W + 1.305, "met1", "met2")
 
             if (row, column) not in anchors["units"]:
                 continue
@@ -259,7 +259,7 @@ def draw_switches(cell, anchors):
                 reach[(column, name)] = max(reach[(column, name)], gate_n.cy)
 
     # Run trim lines and shields
-    join_y = bases[0] + 2.5
+    join_y = bases[0] + UNIT_W + 1.5
     for sign in (-1, 1):
         vertical(cell, "met3", centre + sign * 2 * LINE_PITCH, join_y, trim_top, TRIM_WIDTH)
         vertical(cell, "met3", centre + sign * SHIELD_INNER, trim_bottom, tap_y[-1] + 0.25, SHIELD_WIDTH)

@@ -82,7 +82,7 @@ The DAC steers 31 unit currents into `trim_p` or `trim_n`. A set bit sends its u
 
 | Group | Devices | Reason |
 |---|---|---|
-| Unit | two nfet_01v8 1/20 in series on `vbn_disc`, 31 units | 16.7 nA at tt, 0.52 uA full scale (0.28 of the tail). 40 um2 of gate a unit. A single 0.42/20 device fails the model's parameter check at ss_cold. |
+| Unit | two nfet_01v8 1.12/20 in series on `vbn_disc`, 31 units | 18.7 nA at tt, 0.58 uA full scale (0.31 of the tail). 45 um2 of gate a unit. The width trades the half range against the LSB (see the notes). A single 0.42/20 device fails the model's parameter check at ss_cold. |
 | Switches | nfet_01v8 0.42/0.15, a pair at every unit | Each unit switches at its own drain, so no long wire moves between `trim_n` and `trim_p` with the code (see the notes). Minimum length keeps the channel charge that the on switches add to `trim_n` small. |
 | Gate drive | nfet_01v8 0.42/0.15, pfet_01v8 0.84/0.15 | one inverter a bit on vddd makes the complement |
 
@@ -96,42 +96,42 @@ The hit latch is a set-reset latch of two NOR gates of minimum devices with thei
 
 ## Results by corner
 
-These figures come from `signoff run signoff/duitra.toml` on this machine for commit 2170581, with the preamp, discriminator and trim DAC extracted, and `.ci/run` on a clean clone reproduces them. The dispersion rows are sigmas of 30 fixed-seed mismatch samples, the others are nominal. The drain margins come from `signoff run signoff/opmargin.toml`, which keeps every block a schematic because extraction renumbers the devices.
+These figures come from `signoff run signoff/duitra.toml` on this machine with the preamp, discriminator and trim DAC extracted, for the circuits of the commit that the README's table names, and `.ci/run` on a clean clone reproduces them. The dispersion rows are sigmas of 30 fixed-seed mismatch samples, the others are nominal. The drain margins come from `signoff run signoff/opmargin.toml`, which keeps every block a schematic because extraction renumbers the devices.
 
 | Figure | tt | ss_cold | ff_hot | fs_hot | Limit |
 |---|---|---|---|---|---|
-| ENC at 300 fF (e-) | 103.4 | 102.7 | 106.6 | 116.0 | 120 |
-| Charge sensitivity (mV/fC) | 113.5 | 90.9 | 138.9 | 89.1 | 60 to 160 |
-| Peaking time at 0.75 fC (ns) | 156 | 173 | 158 | 189 | |
-| Dispersion after trim (e-) | 25.2 | 27.9 | 20.7 | 24.8 | 40 |
-| Dispersion before trim (e-) | 281 | 337 | 236 | 365 | |
-| Untrimmed offset over half range, mean minus and plus three sigma | -0.67 to 0.62 | -0.73 to 0.68 | -0.62 to 0.58 | -0.76 to 0.69 | -1 to 1 |
+| ENC at 300 fF (e-) | 103.5 | 102.9 | 106.8 | 116.2 | 120 |
+| Charge sensitivity (mV/fC) | 113.4 | 90.7 | 138.9 | 89.0 | 60 to 160 |
+| Peaking time at 0.75 fC (ns) | 157 | 177 | 160 | 193 | |
+| Dispersion after trim (e-) | 25.9 | 33.7 | 23.5 | 38.8 | 40 |
+| Dispersion before trim (e-) | 281 | 339 | 238 | 367 | |
+| Untrimmed offset over half range, mean minus and plus three sigma | -0.59 to 0.55 | -0.66 to 0.60 | -0.55 to 0.52 | -0.69 to 0.61 | -1 to 1 |
 | Search errors in 30 samples | 0 | 0 | 0 | 0 | 0 |
-| Fire delay at 1 fC (ns) | 104 | 103 | 110 | 120 | 400 |
-| Return after 4 fC, 100 pA (us) | 6.57 | 6.79 | 6.39 | 7.10 | 20 |
+| Fire delay at 1 fC (ns) | 105 | 104 | 111 | 122 | 400 |
+| Return after 4 fC, 100 pA (us) | 6.58 | 6.79 | 6.39 | 7.10 | 20 |
 | Undershoot after 2000 e- (mV) | 3.7 | 3.3 | 4.8 | 2.2 | |
 | Undershoot after 10 fC (mV) | 6.6 | 6.5 | 8.1 | 4.8 | |
 | Loop phase margin (deg) | 71.1 at 4.07 MHz | 69.4 at 4.53 MHz | 73.0 at 3.50 MHz | 70.8 at 4.01 MHz | 45 |
 | Open-loop gain (dB) | 82.9 | 78.5 | 84.2 | 75.1 | 70 |
 | Start-up to 10 mV (us) | 234 | 292 | 167 | 257 | 1000 |
 | Smallest drain margin (mV, schematic) | 84 | 71 | 94 | 105 | 50 |
-| Channel power (uW) | 28.9 | | | | 36 |
+| Channel power (uW) | 29.0 | | | | 36 |
 | Wrong hit decisions, test charges | 0 | | | | 0 |
 | Wrong decisions, search and hit train | 0 | 0 | 0 | 0 | 0 |
 
-The peaking time at ss_cold is from the gain bench after its peak search was mended, at the same commit. The smallest drain margin is always the folding source XM2, whose 38 long fingers need 0.28 V of saturation voltage. The Krummenacher tail stack keeps 89 mV over the top device's saturation voltage at ss_cold, and the Krummenacher device on `in` keeps 158 mV at ff_hot. The ENC is the `.noise` output at `trim_n` with the discriminator pair balanced at the baseline, integrated from 1 kHz to 1 GHz, over the peak response of the same node to 20 e-. Leakage shot noise of 100 pA is included at every corner.
+The smallest drain margin is always the folding source XM2, whose 38 long fingers need 0.28 V of saturation voltage. The Krummenacher tail stack keeps 89 mV over the top device's saturation voltage at ss_cold, and the Krummenacher device on `in` keeps 158 mV at ff_hot. The ENC is the `.noise` output at `trim_n` with the discriminator pair balanced at the baseline, integrated from 1 kHz to 1 GHz, over the peak response of the same node to 20 e-. Leakage shot noise of 100 pA is included at every corner.
 
 ![Thresholds before and after trim, and the searched codes, at each corner](plots/dispersion.png)
 
-The histograms are made by `make report` (`measure/dispersion.py`) from the same run. The untrimmed thresholds centre on 2000 e- (means of 1955 to 1978 e-), and the searched codes on mid scale (9 to 25). Sample 12 is the low outlier at every corner (981 to 1344 e-, 2.6 to 2.7 sigma): its baseline sits 13 mV above the mismatch-free channel's at tt, from the Krummenacher pair and mirror, and the search trims it to codes 24 and 25 like any other sample.
+The histograms are made by `make report` (`measure/dispersion.py`) from the same run. The untrimmed thresholds centre on 2000 e- (means of 1955 to 1976 e-), and the searched codes on mid scale (10 to 24). Sample 12 is the low outlier at every corner (2.6 to 2.7 sigma): its baseline sits 13 mV above the mismatch-free channel's at tt, from the Krummenacher pair and mirror, and the search trims it to codes 23 and 24 like any other sample.
 
 The own rows of the drawn blocks, from `signoff run` on their configurations with the extracted layouts, are below. The discriminator's delay is taken for inp stepping 50 mV past vth with the trim DAC at mid code (see the notes).
 
 | Row | tt | ss_cold | ff_hot | fs_hot | Limit |
 |---|---|---|---|---|---|
 | Preamp open-loop gain, preamp alone (dB) | 82.9 | 78.5 | 84.2 | 75.1 | at least 70 |
-| Discriminator delay at 50 mV overdrive (ns) | 76.3 | 71.7 | 84.9 | 84.8 | at most 100 |
-| Trim DAC smallest step (LSB) | 0.989 | 0.990 | 0.987 | 0.988 | at least 0.5 |
+| Discriminator delay at 50 mV overdrive (ns) | 77.7 | 73.6 | 86.1 | 86.5 | at most 100 |
+| Trim DAC smallest step (LSB) | 0.987 | 0.988 | 0.986 | 0.987 | at least 0.5 |
 
 The crossings of the specification's ranges beyond these four corners are in `doc/crossings.md`. Every channel row holds there. The discriminator's own delay row misses at three of them (up to 124 ns at fs, 1.9 V and 70 C), which `signoff/pending` lists.
 
@@ -162,7 +162,7 @@ The three drawn blocks are written by `make layout` (`layout/preamp.py`, `layout
 |---|---|---|
 | preamp | 2789 | Krummenacher pair common-centroid with dummies, input device and folding source arrayed with dummies, mirror units in a row with dummies, follower in an isolated p-well |
 | discriminator | 1135 | input pair and mirror A B B A with dummies, kit inverter placed from the kit's GDS |
-| trimdac | 13553 | 31 units in a common-centroid array with a ring of dummies, MSB units spread, a switch pair at every unit |
+| trimdac | 13918 | 31 units in a common-centroid array with a ring of dummies, MSB units spread, a switch pair at every unit |
 
 ![preamp layout](plots/preamp_layout.png)
 
@@ -174,7 +174,7 @@ The pictures are made by each script's `--png` option through KLayout's Python m
 
 ## Limitations
 
-The ENC at fs_hot is 116.0 e- on the extracted layout, 3% inside the 120 e- row, and the 102 e- aimed for is not reached: the Krummenacher floor at the largest CF leaves little room, and the mirror size that would lower it further costs baseline spread. The return undershoots the baseline by 2 to 5 mV after 2000 e- for about 4 us, so a hit in that time sees its threshold raised by up to about 220 e- (4.8 mV at ff_hot). The recheck of the searched code fires 2010 e- at the code and 1990 e- at the next one up, because a threshold within a few electrons of 2000 e- is decided either way by the slots before it (see the notes). A charge just over threshold decides late: the discriminator's own delay is 72 to 85 ns at 50 mV of overdrive and 170 to 212 ns at 10 mV. The bias block holds about 2100 um2 of MIM filter capacitance and is not drawn, and neither are the injection circuit and the hit latch.
+The ENC at fs_hot is 116.2 e- on the extracted layout, 3% inside the 120 e- row, and the 102 e- aimed for is not reached: the Krummenacher floor at the largest CF leaves little room, and the mirror size that would lower it further costs baseline spread. The trimmed dispersion at fs_hot is 38.8 e- on the sign-off seeds (32.5 e- on another draw of 30 samples), with the trim coverage at -0.69 to 0.61 (-0.90 to 0.83 on that draw). Both are set by the untrimmed spread against the five bits, and the drawn trim DAC adds to that spread because its capacitance on `trim_n` slows a first stage that idles near its tail voltage (see the notes). A first stage that does not idle in saturation would cure it and is not built yet. The return undershoots the baseline by 2 to 5 mV after 2000 e- for about 4 us, so a hit in that time sees its threshold raised by up to about 220 e- (4.8 mV at ff_hot). The recheck of the searched code fires 2010 e- at the code and 1990 e- at the next one up, because a threshold within a few electrons of 2000 e- is decided either way by the slots before it (see the notes). A charge just over threshold decides late: the discriminator's own delay is about 70 to 90 ns at 50 mV of overdrive and 170 to 210 ns at 10 mV. The bias block holds about 2100 um2 of MIM filter capacitance and is not drawn, and neither are the injection circuit and the hit latch.
 
 ## Design notes
 
