@@ -22,23 +22,23 @@ The table below is copied from the sign-off tool's `spec/table.md` by `measure/r
 
 <!-- results begin -->
 
-Made by `.ci/run` (`make check`, `signoff run signoff/duitra.toml`) on a clean clone of commit 6d35f95 on 2026-12-21. The preamp, the discriminator and the trim DAC are simulated from their extracted layouts, the bias, injection and hit latch from their schematics, with estimated wire loads between blocks. signoff's status column names such a mix the schematic.
+Made by `.ci/run` (`make check`, `signoff run signoff/duitra.toml`) on a clean clone of commit 6a993f2 on 2026-12-21. The preamp, the discriminator and the trim DAC are simulated from their extracted layouts, the bias, injection and hit latch from their schematics, with estimated wire loads between blocks. signoff's status column names such a mix the schematic.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Equivalent noise charge at 300 fF, .noise over the discriminator bandwidth | at most 120 | 116 | e- | fs_hot | 102.7 | 116 | met on the schematic |
-| Equivalent noise charge, stretch | at most 80 | 116 | e- | fs_hot | 102.7 | 116 | missed on the schematic (stretch) |
-| Charge sensitivity at the discriminator input | at least 60, at most 160 | 138.9 | mV/fC | ff_hot | 89.096 | 138.9 | met on the schematic |
-| Threshold dispersion after trim at 2000 e-, with the searched codes | at most 40 | 27.942 | e- | ss_cold, sigma of 30 samples | 20.656 | 27.942 | met on the schematic |
-| Threshold dispersion before trim, mid code | no limit | 281.07 | e- | tt, sigma of 30 samples | 236.44 | 365.22 | measured on the schematic (stretch) |
-| Untrimmed threshold offset over the trim half range; the mean plus and minus three sigma lies inside the range | at least -1, at most 1 | -0.76365 |  | fs_hot, 3sigma of 30 samples | -0.76365 | 0.69351 | met on the schematic |
-| Discriminator fires on 1 fC at the 2000 e- threshold | at most 400 | 120.18 | ns | fs_hot | 102.6 | 120.18 | met on the schematic |
-| Return within 10 mV of baseline after 4 fC with 100 pA leakage | at most 20 | 7.1038 | us | fs_hot | 6.3937 | 7.1038 | met on the schematic |
-| Channel power, idle | at most 36 | 28.866 | uW | tt | 28.866 | 28.866 | met on the schematic |
+| Equivalent noise charge at 300 fF, .noise over the discriminator bandwidth | at most 120 | 116.2 | e- | fs_hot | 102.9 | 116.2 | met on the schematic |
+| Equivalent noise charge, stretch | at most 80 | 116.2 | e- | fs_hot | 102.9 | 116.2 | missed on the schematic (stretch) |
+| Charge sensitivity at the discriminator input | at least 60, at most 160 | 138.92 | mV/fC | ff_hot | 88.974 | 138.92 | met on the schematic |
+| Threshold dispersion after trim at 2000 e-, with the searched codes | at most 40 | 38.754 | e- | fs_hot, sigma of 30 samples | 23.459 | 38.754 | met on the schematic |
+| Threshold dispersion before trim, mid code | no limit | 280.9 | e- | tt, sigma of 30 samples | 237.55 | 367.41 | measured on the schematic (stretch) |
+| Untrimmed threshold offset over the trim half range; the mean plus and minus three sigma lies inside the range | at least -1, at most 1 | -0.68694 |  | fs_hot, 3sigma of 30 samples | -0.68694 | 0.6113 | met on the schematic |
+| Discriminator fires on 1 fC at the 2000 e- threshold | at most 400 | 121.56 | ns | fs_hot | 103.95 | 121.56 | met on the schematic |
+| Return within 10 mV of baseline after 4 fC with 100 pA leakage | at most 20 | 7.0967 | us | fs_hot | 6.3937 | 7.0967 | met on the schematic |
+| Channel power, idle | at most 36 | 29.013 | uW | tt | 29.013 | 29.013 | met on the schematic |
 | Wrong hit decisions for test charges through the injection circuit | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Whole channel with its logic: trim search, then a hit train | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Preamplifier loop phase margin at 300 fF | at least 45 | 69.351 | deg | ss_cold | 69.351 | 72.994 | met on the schematic |
-| Baseline within 10 mV of its final value after a supply ramp | at most 1000 | 291.74 | us | ss_cold | 167.3 | 291.74 | met on the schematic |
+| Preamplifier loop phase margin at 300 fF | at least 45 | 69.379 | deg | ss_cold | 69.379 | 73.005 | met on the schematic |
+| Baseline within 10 mV of its final value after a supply ramp | at most 1000 | 291.65 | us | ss_cold | 167.33 | 291.65 | met on the schematic |
 | Verilog-A model charge sensitivity against the transistors | at most 5 |  | % |  |  |  | not measured |
 | Self-checking controller bench failures | at most 0 |  |  |  |  |  | not measured |
 | Unknown controller outputs after reset | at most 0 |  |  |  |  |  | not measured |
@@ -48,20 +48,20 @@ Made by `.ci/run` (`make check`, `signoff run signoff/duitra.toml`) on a clean c
 | Wrong or disagreeing decisions when 2000 e- through Cinj is rechecked at the searched code and the next one up | at most 0 | 0 |  | tt sample 1 | 0 | 0 | met on the schematic |
 | Preamplifier open-loop gain at low frequency | at least 70 | 75.051 | dB | fs_hot | 75.051 | 84.248 | met on the schematic |
 | Largest undershoot of the baseline within 30 us after 2000 e- | no limit | 3.6771 | mV | tt | 2.203 | 4.7823 | measured on the schematic (stretch) |
-| Largest undershoot of the baseline within 30 us after 10 fC | no limit | 6.6274 | mV | tt | 4.7758 | 8.0633 | measured on the schematic (stretch) |
-| Threshold of each sample at mid code, for the dispersion report | no limit | 1893.8 | e- | tt sample 1 | 981.25 | 2656.2 | measured on the schematic (stretch) |
-| Threshold of each sample at its searched code, for the dispersion report | no limit | 1980.5 | e- | tt sample 1 | 1894.5 | 2003.9 | measured on the schematic (stretch) |
-| Searched trim code of each sample, for the dispersion report | no limit | 17 |  | tt sample 1 | 9 | 25 | measured on the schematic (stretch) |
+| Largest undershoot of the baseline within 30 us after 10 fC | no limit | 6.6274 | mV | tt | 4.7759 | 8.0634 | measured on the schematic (stretch) |
+| Threshold of each sample at mid code, for the dispersion report | no limit | 1906.2 | e- | tt sample 1 | 968.75 | 2656.2 | measured on the schematic (stretch) |
+| Threshold of each sample at its searched code, for the dispersion report | no limit | 1902.3 | e- | tt sample 1 | 1863.3 | 1996.1 | measured on the schematic (stretch) |
+| Searched trim code of each sample, for the dispersion report | no limit | 16 |  | tt sample 1 | 10 | 24 | measured on the schematic (stretch) |
 
 <!-- results end -->
 
-Every binding row of the specification that the transistor netlists can be judged on is met at the four corners, with the preamp, the discriminator and the trim DAC extracted. The own rows hold too: `search_errors` (every searched code rechecked through Cinj) and the open-loop gain above, the drain margins of `signoff/opmargin.toml` (71 mV at worst, schematic) and the drawn blocks' own rows in `signoff/preamp.toml`, `signoff/discriminator.toml` and `signoff/trimdac.toml`, which also hold their DRC and LVS. The noise stretch row (80 e-) is missed, as the design review expected, and the 102 e- aimed for at fs_hot is not reached (116 e- extracted). The rows of the Verilog-A model, the controller's bench and its flow are not measured yet. Those rows, the parts that are not built yet (model, controller RTL and flow, and the planted faults that come with them) and the discriminator delay missed at three crossings are listed with their reasons in `signoff/pending`, which `make check` prints at its end.
+Every binding row of the specification that the transistor netlists can be judged on is met at the four corners, with the preamp, the discriminator and the trim DAC extracted. The own rows hold too: `search_errors` (every searched code rechecked through Cinj) and the open-loop gain above, the drain margins of `signoff/opmargin.toml` (71 mV at worst, schematic) and the drawn blocks' own rows in `signoff/preamp.toml`, `signoff/discriminator.toml` and `signoff/trimdac.toml`, which also hold their DRC and LVS. The noise stretch row (80 e-) is missed, as the design review expected, and the 102 e- aimed for at fs_hot is not reached (116 e- extracted). The trimmed dispersion (38.8 e- at fs_hot) and the trim coverage are close to their limits, because the drawn trim DAC's capacitance on the discriminator's first stage widens the untrimmed spread (see the datasheet's limitations). The rows of the Verilog-A model, the controller's bench and its flow are not measured yet. Those rows, the parts that are not built yet (model, controller RTL and flow, and the planted faults that come with them) and the discriminator delay missed at three crossings are listed with their reasons in `signoff/pending`, which `make check` prints at its end.
 
 ![Thresholds before and after trim, and the searched codes, at each corner](doc/plots/dispersion.png)
 
 The histograms are made by `make report` (`measure/dispersion.py`) from the `values.csv` of the same run. The global tune runs on the mismatch-free channel, so the untrimmed thresholds centre on 2000 e- and the searched codes on mid scale.
 
-In the same run one trim run (one mismatch sample: the global tune and 35 decision slots of 10 us in one transient, with three blocks extracted) took 18 to 23 s with eight runs side by side (median 19.5 s), and the whole of `.ci/run` took 6 min 27 s on this 8-core host, about 5 min 40 s of it in `signoff run signoff/duitra.toml`. On a 2-core machine expect about four times as long.
+In the same run one trim run (one mismatch sample: the global tune and 35 decision slots of 10 us in one transient, with three blocks extracted) took 17.6 to 30.1 s with eight runs side by side (median 19.3 s), and the whole of `.ci/run` took 6 min 37 s on this 8-core host, about 5 min 50 s of it in `signoff run signoff/duitra.toml`. On a 2-core machine expect about four times as long.
 
 ## Sign-off
 

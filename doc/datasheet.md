@@ -133,7 +133,7 @@ The own rows of the drawn blocks, from `signoff run` on their configurations wit
 | Discriminator delay at 50 mV overdrive (ns) | 77.7 | 73.6 | 86.1 | 86.5 | at most 100 |
 | Trim DAC smallest step (LSB) | 0.987 | 0.988 | 0.986 | 0.987 | at least 0.5 |
 
-The crossings of the specification's ranges beyond these four corners are in `doc/crossings.md`. Every channel row holds there. The discriminator's own delay row misses at three of them (up to 124 ns at fs, 1.9 V and 70 C), which `signoff/pending` lists.
+The crossings of the specification's ranges beyond these four corners are in `doc/crossings.md`. Every channel row holds there. The discriminator's own delay row misses at three of them (up to 126 ns at fs, 1.9 V and 70 C), which `signoff/pending` lists.
 
 ## Noise by device
 
