@@ -4,6 +4,7 @@ Xchannel in out vref vth iref inj vinj_hi vinj_lo clear code4 code3 code2 code1 
 Vinj inj_source 0 0
 Vclear clear_source 0 0
 
+.include $ROOT/benches/include/windows.spice
 .include $ROOT/benches/include/tune.spice
 .control
 save hit

@@ -5,6 +5,7 @@ Xchannel in out vref vth iref inj vinj_hi vinj_lo clear code4 code3 code2 code1 
 Vclear clear_source 0 PULSE({vdd} 0 0.98u 1n 1n 9.018u {cycle})
 Vinj inj_source 0 PULSE(0 {vdd} 1u 1n 1n 1.499u {cycle})
 
+.include $ROOT/benches/include/windows.spice
 .include $ROOT/benches/include/tune.spice
 .control
 save out hit hit_q
