@@ -22,7 +22,7 @@ The table below is copied from the sign-off tool's `spec/table.md` by `measure/r
 
 <!-- results begin -->
 
-Made by `.ci/run` (`make check`, `signoff run signoff/duitra.toml`) on a clean clone of commit 6a993f2 on 2026-12-21. The preamp, the discriminator and the trim DAC are simulated from their extracted layouts, the bias, injection and hit latch from their schematics, with estimated wire loads between blocks. signoff's status column names such a mix the schematic.
+Made by `.ci/run` (`make check`, `signoff run signoff/duitra.toml`) on a clean clone of commit ca2236e on 2026-12-21. The preamp, the discriminator and the trim DAC are simulated from their extracted layouts, the bias, injection and hit latch from their schematics, with estimated wire loads between blocks. signoff's status column names such a mix the schematic.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -32,7 +32,7 @@ Made by `.ci/run` (`make check`, `signoff run signoff/duitra.toml`) on a clean c
 | Threshold dispersion after trim at 2000 e-, with the searched codes | at most 40 | 38.754 | e- | fs_hot, sigma of 30 samples | 23.459 | 38.754 | met on the schematic |
 | Threshold dispersion before trim, mid code | no limit | 280.9 | e- | tt, sigma of 30 samples | 237.55 | 367.41 | measured on the schematic (stretch) |
 | Untrimmed threshold offset over the trim half range; the mean plus and minus three sigma lies inside the range | at least -1, at most 1 | -0.68694 |  | fs_hot, 3sigma of 30 samples | -0.68694 | 0.6113 | met on the schematic |
-| Discriminator fires on 1 fC at the 2000 e- threshold | at most 400 | 121.56 | ns | fs_hot | 103.95 | 121.56 | met on the schematic |
+| Discriminator fires on 1 fC at the 2000 e- threshold | at most 400 | 121.24 | ns | fs_hot | 103.69 | 121.24 | met on the schematic |
 | Return within 10 mV of baseline after 4 fC with 100 pA leakage | at most 20 | 7.0967 | us | fs_hot | 6.3937 | 7.0967 | met on the schematic |
 | Channel power, idle | at most 36 | 29.013 | uW | tt | 29.013 | 29.013 | met on the schematic |
 | Wrong hit decisions for test charges through the injection circuit | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
@@ -61,7 +61,7 @@ Every binding row of the specification that the transistor netlists can be judge
 
 The histograms are made by `make report` (`measure/dispersion.py`) from the `values.csv` of the same run. The global tune runs on the mismatch-free channel, so the untrimmed thresholds centre on 2000 e- and the searched codes on mid scale.
 
-In the same run one trim run (one mismatch sample: the global tune and 35 decision slots of 10 us in one transient, with three blocks extracted) took 17.6 to 30.1 s with eight runs side by side (median 19.3 s), and the whole of `.ci/run` took 6 min 37 s on this 8-core host, about 5 min 50 s of it in `signoff run signoff/duitra.toml`. On a 2-core machine expect about four times as long.
+In the same run one trim run (one mismatch sample: the global tune and 35 decision slots of 10 us in one transient, with three blocks extracted) took 18.6 to 26.0 s with eight runs side by side (median 20.8 s), and the whole of `.ci/run` took 6 min 46 s on this 8-core host, about 6 min of it in `signoff run signoff/duitra.toml`. On a 2-core machine expect about four times as long.
 
 ## Sign-off
 

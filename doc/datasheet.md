@@ -107,7 +107,7 @@ These figures come from `signoff run signoff/duitra.toml` on this machine with t
 | Dispersion before trim (e-) | 281 | 339 | 238 | 367 | |
 | Untrimmed offset over half range, mean minus and plus three sigma | -0.59 to 0.55 | -0.66 to 0.60 | -0.55 to 0.52 | -0.69 to 0.61 | -1 to 1 |
 | Search errors in 30 samples | 0 | 0 | 0 | 0 | 0 |
-| Fire delay at 1 fC (ns) | 105 | 104 | 111 | 122 | 400 |
+| Fire delay at 1 fC (ns) | 105 | 104 | 111 | 121 | 400 |
 | Return after 4 fC, 100 pA (us) | 6.58 | 6.79 | 6.39 | 7.10 | 20 |
 | Undershoot after 2000 e- (mV) | 3.7 | 3.3 | 4.8 | 2.2 | |
 | Undershoot after 10 fC (mV) | 6.6 | 6.5 | 8.1 | 4.8 | |
