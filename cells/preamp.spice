@@ -58,7 +58,7 @@ XMT5 tail4 vbn_krum vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.145 as=0.29 pd=
 * The output is three units in series, so it returns a third of the diode current. The pair then
 * settles unbalanced with a quarter of the tail in its device on in, so less shot noise reaches in
 * for the same feedback transconductance. With 1/4 units at 1.5 nA the loop settles within 0.02 mV
-* 10 us after a 2000 e- pulse, and the baseline sigma stays near 3.6 mV.
+* 10 us after a 2000 e- pulse, and the baseline sigma is 3.6 mV (schematic, 30 samples at tt).
 XMP1 mirror mirror vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.145 pd=2.58 ps=1.29
 XMP2 in mirror mirror_upper vdda sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.145 pd=2.58 ps=1.29
 XMP3 mirror_upper mirror mirror_top vdda sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.145 as=0.145 pd=1.29 ps=1.29

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 # Crossing runs and their record
 import argparse
-import csv
 import datetime
 import os
 import subprocess
@@ -9,6 +8,7 @@ import sys
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 
+from measure.dispersion import value_records
 from measure.enc import MeasureError
 
 CONFIG = "crossings/crossings.toml"
@@ -31,18 +31,12 @@ def read_config(path):
 
 def read_values(path):
     """Each row's value at each corner, from signoff's values.csv."""
-    if not os.path.isfile(path):
-        raise MeasureError(f"{path}: no such file")
     values = {}
-    with open(path, newline="") as handle:
-        reader = csv.DictReader(handle)
-        if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
-            raise MeasureError(f"{path}: header lacks row, where and value")
-        for number, record in enumerate(reader, 2):
-            try:
-                values[(record["row"], record["where"])] = float(record["value"])
-            except (TypeError, ValueError):
-                raise MeasureError(f"{path}:{number}: unreadable value {record.get('value')!r}") from None
+    for number, record in value_records(path):
+        try:
+            values[(record["row"], record["where"])] = float(record["value"])
+        except (TypeError, ValueError):
+            raise MeasureError(f"{path}:{number}: unreadable value {record.get('value')!r}") from None
     return values
 
 

@@ -18,30 +18,35 @@ SAMPLE = re.compile(r"^(?P<corner>[A-Za-z0-9_]+) sample (?P<sample>\d+)$")
 CODE_RAILS = (0, 31)
 
 
-def read_samples(path):
-    """Per-corner samples of thresholds before and after trim, and of codes, from signoff's values.csv."""
+def value_records(path):
+    """Line numbers and records of signoff's values.csv, after its header is checked."""
     if not os.path.isfile(path):
         raise MeasureError(f"{path}: no such file")
-    data = {}
     with open(path, newline="") as handle:
         reader = csv.DictReader(handle)
         if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
             raise MeasureError(f"{path}: header lacks row, where and value")
-        for number, record in enumerate(reader, 2):
-            kind = ROWS.get(record["row"])
-            if kind is None:
-                continue
-            match = SAMPLE.match(record["where"] or "")
-            if not match:
-                raise MeasureError(f"{path}:{number}: unreadable place {record['where']!r}")
-            try:
-                value = float(record["value"])
-            except (TypeError, ValueError):
-                raise MeasureError(f"{path}:{number}: not a number: {record['value']!r}") from None
-            if not math.isfinite(value):
-                raise MeasureError(f"{path}:{number}: not finite: {record['value']!r}")
-            corner = data.setdefault(match["corner"], {name: {} for name in ROWS.values()})
-            corner[kind][int(match["sample"])] = value
+        yield from enumerate(reader, 2)
+
+
+def read_samples(path):
+    """Per-corner samples of thresholds before and after trim, and of codes, from signoff's values.csv."""
+    data = {}
+    for number, record in value_records(path):
+        kind = ROWS.get(record["row"])
+        if kind is None:
+            continue
+        match = SAMPLE.match(record["where"] or "")
+        if not match:
+            raise MeasureError(f"{path}:{number}: unreadable place {record['where']!r}")
+        try:
+            value = float(record["value"])
+        except (TypeError, ValueError):
+            raise MeasureError(f"{path}:{number}: not a number: {record['value']!r}") from None
+        if not math.isfinite(value):
+            raise MeasureError(f"{path}:{number}: not finite: {record['value']!r}")
+        corner = data.setdefault(match["corner"], {name: {} for name in ROWS.values()})
+        corner[kind][int(match["sample"])] = value
     if not data:
         raise MeasureError(f"{path}: no rows of {', '.join(ROWS)}")
     for corner, kinds in data.items():
