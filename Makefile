@@ -4,9 +4,9 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LAYOUTS := preamp discriminator trimdac
 
-.PHONY: all tables layout test signoff check report crossings pending clean
+.PHONY: all tables layout test signoff check report crossings pending clean noise-record
 
-all: tables layout
+all: tables layout model cosim
 
 tables:
 	$(PYTHON) sizing/tables.py
@@ -38,9 +38,45 @@ report:
 crossings: all
 	$(PYTHON) -m measure.crossings
 
+# noise spectrum and device shares at fs_hot, on the schematic because extraction renumbers devices
+noise-record: all
+	signoff sim signoff/duitra.toml noise --corner fs_hot --schematic --out build/noise
+	$(PYTHON) -m measure.spectrum build/noise/spec/noise/fs_hot --out doc/plots/noise_fs_hot.png
+
 pending:
 	@echo "Open items in signoff/pending:"
 	@cat signoff/pending
 
+# trim-search controller: RTL benches, the d_cosim build for ngspice, place and route
+.PHONY: logic cosim flow
+
+logic:
+	sh benches/logic/run.sh
+
+cosim: build/cosim/trim_search
+
+build/cosim/trim_search: rtl/trim_search_cosim.sv rtl/trim_search.sv
+	mkdir -p build/cosim
+	iverilog -g2012 -Wall -s trim_search_cosim -o $@ rtl/trim_search_cosim.sv rtl/trim_search.sv
+
+flow:
+	sh flow/run.sh
+
 clean:
 	rm -rf build
+
+# Verilog-A model and its records
+.PHONY: model model-records
+
+model: build/model/duitra.osdi build/model/duitra.source
+
+build/model/duitra.osdi: model/duitra.va
+	mkdir -p build/model
+	openvaf $< -o $@
+
+# the source's hash, which the model bench checks in trees copied without their file times
+build/model/duitra.source: build/model/duitra.osdi
+	sha256sum model/duitra.va > $@
+
+model-records: model
+	$(PYTHON) -m measure.model_records $(MODEL_RECORDS)

@@ -1,30 +1,131 @@
 * channel bench for the duitra channel
-.include $ROOT/benches/include/frame.spice
+.include $ROOT/benches/include/fixture.spice
 Xchannel in out vref vth iref inj vinj_hi vinj_lo clear code4 code3 code2 code1 code0 hit hit_q vdda vddd vss channel
 .param cycle=10u
-Vclear clear_source 0 PULSE({vdd} 0 0.98u 1n 1n 9.018u {cycle})
-Vinj inj_source 0 PULSE(0 {vdd} 1u 1n 1n 1.499u {cycle})
+
+* trim-search controller RTL through d_cosim
+* Icarus can't be restarted within one ngspice run, so this bench never resets the circuit: the
+* global tune runs in the first 90 us of the same transient, on the nominal channel, while the
+* controller is held in reset with its clock stopped. Reset is released at 99 us and start rises at
+* 99.97 us, so the first slot begins on the clock edge at 100 us and the decision windows of
+* windows.spice fall on every slot.
+.model to_logic adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
+.model to_analog dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=1n t_fall=1n)
+.model controller d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/trim_search"] delay=1n
+.model oscillator d_osc cntl_array=[-1 1] freq_array=[50Meg 50Meg] duty_cycle=0.5 init_phase=0
++ rise_delay=10p fall_delay=10p
+.model gate d_and rise_delay=10p fall_delay=10p
+
+Vrst_n rst_n 0 PWL(0 0 99u 0 99.001u {vdd})
+Vstart start 0 PWL(0 0 99.97u 0 99.971u {vdd})
+Vrepeats repeats 0 0
+Vrun run 0 PWL(0 0 98.5u 0 98.501u {vdd} 151u {vdd} 151.001u 0)
+
+* periphery's readout clear and test pulse, passed to the pixel while the controller is idle
+Vread_clear read_clear 0 PULSE({vdd} 0 150.98u 1n 1n 9.018u {cycle})
+Vtest_inj test_inj 0 PULSE(0 {vdd} 151u 1n 1n 1.499u {cycle})
+
+Arun [run] [d_run] to_logic
+Aoscillator 0 d_clock_free oscillator
+Agate [d_clock_free d_run] d_clk gate
+Ain [rst_n start repeats repeats repeats hit_q test_inj read_clear]
++ [d_rst_n d_start d_repeats2 d_repeats1 d_repeats0 d_hit_q d_test_inj d_read_clear] to_logic
+Acontroller [d_clk d_rst_n d_start d_repeats2 d_repeats1 d_repeats0 d_hit_q d_test_inj d_read_clear]
++ [d_code4 d_code3 d_code2 d_code1 d_code0 d_clear d_inj d_busy d_done] controller
+Aout [d_code4 d_code3 d_code2 d_code1 d_code0 d_clear d_inj d_busy d_done]
++ [rtl_code4 rtl_code3 rtl_code2 rtl_code1 rtl_code0 clear_source inj_source busy done] to_analog
+
+* pixel register, from the controller or, for the comparison search, from control code
+Vcode_select code_select 0 0
+Vcode4 bench_code4 0 0
+Vcode3 bench_code3 0 0
+Vcode2 bench_code2 0 0
+Vcode1 bench_code1 0 0
+Vcode0 bench_code0 0 0
+Bcode4 code4_source 0 V = v(code_select)*v(bench_code4) + (1 - v(code_select))*v(rtl_code4)
+Bcode3 code3_source 0 V = v(code_select)*v(bench_code3) + (1 - v(code_select))*v(rtl_code3)
+Bcode2 code2_source 0 V = v(code_select)*v(bench_code2) + (1 - v(code_select))*v(rtl_code2)
+Bcode1 code1_source 0 V = v(code_select)*v(bench_code1) + (1 - v(code_select))*v(rtl_code1)
+Bcode0 code0_source 0 V = v(code_select)*v(bench_code0) + (1 - v(code_select))*v(rtl_code0)
 
 .include $ROOT/benches/include/windows.spice
-.include $ROOT/benches/include/tune.spice
 .control
-save out hit hit_q
-set train_start = 50u
-set running = 0
-set slot_v = 0
-set run_end = 101u
+set num_threads=1
+save hit_q busy done rtl_code4 rtl_code3 rtl_code2 rtl_code1 rtl_code0
+
+* global tune, on the nominal channel only
+* The tune puts mid code half of the smallest LSB (68 e- at ff_hot) under 2000 e-, so that 2000 e-
+* through Cinj fires at code 16 and not at 17 with margin at every corner, and both searches must
+* find code 16.
+if mm_header ne 0
+  echo "channel: this bench runs on the nominal channel only"
+  let stop_here = no_such_vector
+end
+set tune_end = 251u
+set tune_charge_v = 1966
+.endc
+.include $ROOT/benches/include/tune_slots.spice
+.control
+alter @vvth[pwl] = [ 0 $vth_tuned_v ]
+alter vcharge_level dc = 0
+
+* search with 2000 e- through Cinj, then the hit train through test_inj and read_clear
+set train_start = 150u
 .endc
 .include $ROOT/benches/include/train_levels.spice
-.include $ROOT/benches/include/search.spice
 .control
+let back = $train_start + 50u + 0.2u
+let moved = back + 0.1u
+alter @vinj_lo[pwl] = [ $train_pwl $&back $previous_v $&moved $search_low_v ]
 delete all
+stop when time > 200u
 resume
 .endc
 .include $ROOT/benches/include/train_read.spice
 .control
-* a code on a rail and a latch that disagrees with hit count as wrong decisions
-let rail = ($code_v eq 0) + ($code_v eq 31)
-let errors = $train_errors_v + rail + $disagreements_v
+
+* slot decisions of the controller's search
+set rtl_disagreements_v = 0
+let slot = 0
+while slot < 5
+  let window_start = 101u + slot*10u
+  let window_end = 102u + slot*10u
+  meas tran highest max v(hit) from=$&window_start to=$&window_end
+  meas tran latched find v(hit_q) at=$&window_end
+  echo "controller search: slot $&slot, hit_q $&latched V, largest hit $&highest V"
+  let disagree = ((latched gt $half_v) and (highest lt $half_v/2)) or ((latched lt $half_v) and (highest gt 1.5*$half_v))
+  let disagreements = $rtl_disagreements_v + disagree
+  set rtl_disagreements_v = "$&disagreements"
+  let slot = slot + 1
+end
+
+* code held after done
+meas tran done_at when v(done)=$half_v rise=1
+meas tran rtl_bit4 find v(rtl_code4) at=155u
+meas tran rtl_bit3 find v(rtl_code3) at=155u
+meas tran rtl_bit2 find v(rtl_code2) at=155u
+meas tran rtl_bit1 find v(rtl_code1) at=155u
+meas tran rtl_bit0 find v(rtl_code0) at=155u
+let rtl_code = 16*(rtl_bit4 gt $half_v) + 8*(rtl_bit3 gt $half_v) + 4*(rtl_bit2 gt $half_v) + 2*(rtl_bit1 gt $half_v) + (rtl_bit0 gt $half_v)
+set rtl_code_v = "$&rtl_code"
+let search_us = (done_at - 100u)*1e6
+echo "controller_code = $rtl_code_v"
+echo "controller_search_us = $&search_us"
+
+* same search from control code on the same channel
+alter vcode_select dc = 1
+set slot_v = 200u
+set running = 1
+set disagreements_v = 0
+.endc
+.include $ROOT/benches/include/search.spice
+.control
+echo "control_code = $code_v"
+
+* a code on a rail, a latch that disagrees with hit and a code off mid scale count as errors
+let rail = ($rtl_code_v eq 0) + ($rtl_code_v eq 31)
+let mismatch = ($rtl_code_v ne 16) + ($code_v ne 16)
+let errors = $train_errors_v + rail + $rtl_disagreements_v + $disagreements_v + mismatch
 echo "errors = $&errors"
 .endc
 .end

@@ -19,7 +19,8 @@ let baseline = v(out)
 alter @vvth[pwl] = [ 0 $&baseline ]
 
 * output noise at the first stage, with each device's integrated share
-noise v(xchannel.trim_n) Isignal dec 20 1k 1G 1
+* The first stage's output is the difference of its two loads, which the output stage compares.
+noise v(xchannel.trim_p,xchannel.trim_n) Isignal dec 20 1k 1G 1
 setplot noise1
 wrdata noise_spectrum.txt onoise_spectrum
 setplot noise2
@@ -30,7 +31,8 @@ write noise_totals.raw
 * peak response per electron at the same node
 alter @isignal[pulse] = [ 0 1.602n 100n 0.2n 0.2n 1.8n 1 ]
 tran 1n 2u 0 2n
-let swing = abs(v(xchannel.trim_n) - v(xchannel.trim_n)[0])
+let first = v(xchannel.trim_p) - v(xchannel.trim_n)
+let swing = abs(first - first[0])
 meas tran step max swing from=100n to=2u
 let per_electron = step/20
 echo "volts_per_electron = $&per_electron" > noise_gain.txt

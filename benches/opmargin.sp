@@ -14,6 +14,8 @@ alter @vvth[pwl] = [ 0 $&baseline ]
 op
 
 * single devices of the signal path, margin |VDS| - |VDSAT|
+* The discriminator's output devices XM11 and XM14 are left out, because decide has no defined
+* level at balance and swings rail to rail when the channel decides.
 set devices = ( )
 set devices = ( $devices m.xchannel.xpreamp.xm1.msky130_fd_pr__nfet_01v8_lvt )
 set devices = ( $devices m.xchannel.xpreamp.xm2.msky130_fd_pr__pfet_01v8 )
@@ -31,7 +33,8 @@ set devices = ( $devices m.xchannel.xdiscriminator.xm2.msky130_fd_pr__nfet_01v8_
 set devices = ( $devices m.xchannel.xdiscriminator.xm3.msky130_fd_pr__pfet_01v8 )
 set devices = ( $devices m.xchannel.xdiscriminator.xm4.msky130_fd_pr__pfet_01v8 )
 set devices = ( $devices m.xchannel.xdiscriminator.xm5.msky130_fd_pr__nfet_01v8 )
-set devices = ( $devices m.xchannel.xdiscriminator.xm9.msky130_fd_pr__nfet_01v8 )
+set devices = ( $devices m.xchannel.xdiscriminator.xm12.msky130_fd_pr__pfet_01v8 )
+set devices = ( $devices m.xchannel.xdiscriminator.xm13.msky130_fd_pr__nfet_01v8 )
 let worst = 10
 set worst_name = none
 foreach device $devices

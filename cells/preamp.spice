@@ -23,8 +23,8 @@ XM5C sink vbn_snk vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.0725 as=0.0725
 XM5D sink vbn_snk vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.0725 as=0.145 pd=0.79 ps=1.58
 
 * compensation
-* About 100 fF slows the rise to a 1 fC peaking time near 215 ns, which the series noise needs.
-XCC high vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+* About 250 fF sets the 1 fC peaking time and the bandwidth of the series noise.
+XCC high vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 
 * source follower
 * The follower sits in its own p-well with its body on out.

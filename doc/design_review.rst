@@ -194,3 +194,56 @@ draw outside the sign-off seeds and run at the crossings of the specification's 
      - moderate
      - op_margin runs in ``signoff/opmargin.toml``, which keeps every block a schematic.
      - Own ``op_margin`` row.
+   * - 24
+     - The main figure had almost no margin: trimmed sigma 38.8 e- at fs_hot on CI's draw, 39.3 e-
+       on another draw and 35.5 e- at ss, 1.7 V, 70 C with high passives, against 40 e-. The LSB
+       was about 120 e- at fs_hot, so quantisation alone was 35 e-.
+     - serious
+     - The first stage no longer slews (fault 25), which brought the untrimmed sigma down, and the
+       DAC units were narrowed from 1.12/20 to 0.96/20, which brought the LSB at fs_hot under
+       100 e-.
+     - ``dispersion`` and ``trim_coverage`` rows at four corners; a draw that CI does not use
+       (``--seed 101``) recorded in the datasheet.
+   * - 25
+     - The discriminator's first stage idled with trim_n near 0.21 V and slewed about 0.6 V through
+       the drawn DAC's 38 to 103 fF, which widened the untrimmed spread, cost 6% of ENC after
+       extraction and missed the block's own 100 ns delay at three crossings.
+     - serious
+     - Diode loads hold trim_p and trim_n within tens of mV, their currents are copied onto a
+       small output node, and a 10 x 10 um MIM between the loads filters the preamplifier's
+       noise (``doc/notes/discriminator-first-stage-slew.md``).
+     - ``enc`` row at fs_hot; the discriminator's own delay row at the four corners and at every
+       crossing of ``make crossings``.
+   * - 26
+     - Clear held high while the controller is idle would keep every latch of the column cleared,
+       so the hit train after the search would read misses and no hit could be held outside a
+       search.
+     - serious
+     - Idle, the controller passes read_clear to clear and test_inj to inj, and ignores both while
+       busy.
+     - ``channel`` row at four corners with the RTL in d_cosim; the controller bench's cases for
+       test pulses and clears while idle and busy.
+   * - 27
+     - A planted slip in a drawn block's schematic never reaches the simulation, because the block
+       is simulated from its layout.
+     - serious
+     - The model's planted fault is in the bias block, which is simulated from its schematic, and
+       is caught by an own row on the model's return time.
+     - ``model_return`` row and its ``[[fault]]`` entry.
+   * - 28
+     - A model with one linear trim step and no noise gives only quantisation, a tanh clip at a
+       150 mV ceiling flattens 0.75 fC by 6%, and a trim centred on 15.5 is 50 e- off a tune on
+       code 16.
+     - moderate
+     - The model's clip is flat within 1% at the measured charges, its trim is centred on code 16,
+       and its search record takes each sample's offset and half range from the sign-off run and
+       reports the increment that noise adds.
+     - ``model_agreement`` row; the model records in ``doc/model.md``.
+   * - 29
+     - CI took 32 min on one 8-core host and 6 min 46 s on another, before the d_cosim, model, logic
+       and flow benches were counted.
+     - moderate
+     - The trim bench runs fewer slots (coarser steps where the figure needs less resolution,
+       40 ns decision windows), the controller's clock runs only while it is busy, and the
+       logic bench takes seconds.
+     - README run times.

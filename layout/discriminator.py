@@ -7,7 +7,7 @@ import sys
 import gdstk
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from devices import add, bounds, box, label, mos, tap, via  # noqa: E402
+from devices import STRIP, TAP_WIDTH, add, box, label, mim, mos, tap, via  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 GDS = os.path.join(ROOT, "build", "gds", "discriminator.gds")
@@ -16,16 +16,25 @@ KIT_GDS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.
 KIT_CELLS = ("sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__tapvpwrvgnd_1")
 
 PAIR_W, PAIR_L = 20.0, 1.0
-MIRROR_W, MIRROR_L = 8.0, 4.0
+LOAD_W, LOAD_L = 2.5, 4.0
+SINK_W, SINK_L = 1.5, 8.0
 UNIT_W, UNIT_L = 2.0, 2.0
-GAIN_W, GAIN_L = 0.74, 1.0
-STRIP = 0.29
+FILTER_SIZE = 10.0
 DIFF_SPACE = 0.27
 
+# Vertical plan from the bottom edge
+TAIL_Y = 0.6
+TAP_GAP = 0.9
+BAND = 5.4
+INVERTER_LIFT = 0.94
 
-def even(value):
-    """Round to 10 nm, so a tap's cut row centres on the 5 nm grid."""
-    return round(value, 2)
+# Riser columns, each mirrored about the centre line
+TRIM_N_X = 5.35
+TRIM_P_X = 9.5
+INVERTER_X = -0.485
+RAIL_X = 1.1
+HIT_X = 3.0
+SIDE_X = 24.5
 
 
 def rect(cell, layer, x0, y0, x1, y1):
@@ -40,26 +49,79 @@ def horizontal(cell, layer, y, x0, x1, width):
     return rect(cell, layer, x0, y - width / 2, x1, y + width / 2)
 
 
-def tie_dummy(cell, dummy, outer, tap_metal):
-    """Join a pair dummy's strips, bottom gate and the tap beside it on metal 1."""
-    gate = dummy.gates[0]
-    strips = dummy.strips
-    tie = rect(cell, "met1", min(tap_metal.x0, gate.x0), gate.y0,
-               max(tap_metal.x1, gate.x1), strips[outer].y0 + 0.1)
-    rect(cell, "met1", min(tap_metal.x0, strips[0].x0), dummy.diff.cy - 0.15,
-         max(tap_metal.x1, strips[1].x1), dummy.diff.cy + 0.15)
-    return tie
+def row_width(fingers, length):
+    return fingers * (STRIP + length) + STRIP
 
 
-def tie_top_gate(cell, device, outer):
-    """Join a top gate bar to one outer strip on metal 1."""
-    gate = device.gates[-1]
-    strip = device.strips[outer]
-    if strip.cx < gate.x0:
-        rect(cell, "met1", strip.x0, gate.y0, gate.x0 + 0.1, gate.y1)
-    else:
+def fill_gap(cell, layer, left, right):
+    """Fill the implant between two diffusions closer than the implant spacing."""
+    rect(cell, layer, left.x1, min(left.y0, right.y0) - 0.125, right.x0, max(left.y1, right.y1) + 0.125)
+
+
+def tie_strip_to_gate(cell, device, strip):
+    """Join a bottom gate bar to a strip beside its end on metal 1."""
+    gate = device.gates[0]
+    if strip.cx > gate.cx:
         rect(cell, "met1", gate.x1 - 0.1, gate.y0, strip.x1, gate.y1)
-    rect(cell, "met1", strip.x0, strip.y1 - 0.1, strip.x1, gate.y1)
+    else:
+        rect(cell, "met1", strip.x0, gate.y0, gate.x0 + 0.1, gate.y1)
+    rect(cell, "met1", strip.x0, gate.y0, strip.x1, strip.y0 + 0.1)
+
+
+def tie_dummy(cell, dummy, y0, y1):
+    """Cover a dummy's strips and gate pad with one metal 1 block from y0 to y1, where a tap is."""
+    rect(cell, "met1", dummy.strips[0].x0, y0, dummy.strips[-1].x1, y1)
+
+
+def turn(shape, x, y):
+    """Turn a box a quarter clockwise about the origin and move it by (x, y)."""
+    return box(shape.y0 + x, -shape.x1 + y, shape.y1 + x, -shape.x0 + y)
+
+
+def draw_pair(reach):
+    """Draw the input pair A B B A with its dummies and taps unturned, gates across the diffusion.
+
+    The taps run from -reach to reach about the pair's middle, so that once turned they span the block.
+    """
+    cell = gdstk.Cell("pair")
+    pitch = STRIP + PAIR_L
+    a1 = mos(cell, "nfet_01v8_lvt", PAIR_W, PAIR_L, 1, 0.0, 0.0, gate="top")
+    b = mos(cell, "nfet_01v8_lvt", PAIR_W, PAIR_L, 2, pitch, 0.0, gate="bottom")
+    a2 = mos(cell, "nfet_01v8_lvt", PAIR_W, PAIR_L, 1, 3 * pitch, 0.0, gate="top")
+    dummy_width = row_width(1, PAIR_L)
+    dummies = [mos(cell, "nfet_01v8_lvt", PAIR_W, PAIR_L, 1, -DIFF_SPACE - dummy_width, 0.0, gate="bottom"),
+               mos(cell, "nfet_01v8_lvt", PAIR_W, PAIR_L, 1, a2.diff.x1 + DIFF_SPACE, 0.0, gate="bottom")]
+    fill_gap(cell, "nsdm", dummies[0].diff, a1.diff)
+    fill_gap(cell, "nsdm", a2.diff, dummies[1].diff)
+
+    # Draw a tap beyond each dummy
+    low, high = PAIR_W / 2 - reach, PAIR_W / 2 + reach
+    left = dummies[0].diff.x0 - DIFF_SPACE
+    right = dummies[1].diff.x1 + DIFF_SPACE
+    areas = [box(left - TAP_WIDTH, low, left, high), box(right, low, right + TAP_WIDTH, high)]
+    taps = [tap(cell, "p", area.x0, area.y0, area.x1, area.y1) for area in areas]
+
+    # Tie each dummy's strips and gate to its tap
+    for dummy, side in zip(dummies, taps):
+        gate = dummy.gates[0]
+        outer = min(dummy.strips, key=lambda strip: abs(strip.cx - side.metal.cx))
+        rect(cell, "met1", min(side.metal.x0, gate.x0), gate.y0, max(side.metal.x1, gate.x1), outer.y0 + 0.1)
+        rect(cell, "met1", min(side.metal.x0, dummy.strips[0].x0), dummy.diff.cy - 0.15,
+             max(side.metal.x1, dummy.strips[1].x1), dummy.diff.cy + 0.15)
+
+    strips = a1.strips + b.strips[1:] + a2.strips[1:]
+    return cell, {"strips": strips, "inp": [a1.gates[0], a2.gates[0]], "vth": b.gates[0], "taps": taps,
+                  "areas": areas}
+
+
+def place_turned(cell, source, x, y):
+    """Copy every rectangle of source into cell, turned a quarter clockwise and moved by (x, y)."""
+    for polygon in source.polygons:
+        assert len(polygon.points) == 4, "only rectangles can be turned"
+        (x0, y0), (x1, y1) = polygon.bounding_box()
+        shape = turn(box(x0, y0, x1, y1), x, y)
+        cell.add(gdstk.rectangle((shape.x0, shape.y0), (shape.x1, shape.y1),
+                                 layer=polygon.layer, datatype=polygon.datatype))
 
 
 def load_kit_cells():
@@ -70,182 +132,187 @@ def load_kit_cells():
 def build(kit):
     cell = gdstk.Cell("discriminator")
 
-    # anchors
-    pitch_pair = STRIP + PAIR_L
-    pitch_unit = STRIP + UNIT_L
-    pitch_mirror = STRIP + MIRROR_L
-    pair_x, pair_y = 7.0, 4.5
-    bias_x, bias_y = pair_x - 2.0, 0.7
-    mirror_x, mirror_y = pair_x + 2 * pitch_pair - 2 * pitch_mirror, pair_y + PAIR_W + 1.5
-    mirror_dummy_width = 2 * STRIP + MIRROR_L
-    gain_x = mirror_x + 4 * pitch_mirror + STRIP + DIFF_SPACE + mirror_dummy_width + 1.0
-    gain_y = mirror_y + 2.5
-    left = even(mirror_x - DIFF_SPACE - mirror_dummy_width - 0.7)
+    # widths of the three rows, centred on x = 0
+    load_segment = row_width(2, LOAD_L)
+    load_middle = row_width(4, LOAD_L)
+    load_dummy = row_width(1, LOAD_L)
+    sink_segment = row_width(4, SINK_L)
+    sink_dummy = row_width(1, SINK_L)
+    edge = sink_segment / 2 + DIFF_SPACE + sink_dummy + 0.225
+    tail_units = row_width(4, UNIT_L)
 
-    # bias row
-    print("drawing tail and sink units with dummies")
-    bias = mos(cell, "nfet_01v8", UNIT_W, UNIT_L, 6, bias_x, bias_y, gate="top")
-    bias_dummies = [mos(cell, "nfet_01v8", UNIT_W, UNIT_L, 1, bias_x - pitch_unit, bias_y, gate="top"),
-                    mos(cell, "nfet_01v8", UNIT_W, UNIT_L, 1, bias_x + 6 * pitch_unit, bias_y, gate="top")]
+    # tail units in a row between dummies
+    print("drawing tail units with dummies")
+    tail_x = -tail_units / 2
+    tail = mos(cell, "nfet_01v8", UNIT_W, UNIT_L, 4, tail_x, TAIL_Y, gate="bottom")
+    tail_dummies = [mos(cell, "nfet_01v8", UNIT_W, UNIT_L, 1, tail_x - (STRIP + UNIT_L), TAIL_Y, gate="top"),
+                    mos(cell, "nfet_01v8", UNIT_W, UNIT_L, 1, tail.diff.x1 - STRIP, TAIL_Y, gate="top")]
 
-    # input pair, A B B A
+    # input pair, turned so that its fingers run across the block
     print("drawing input pair ABBA with dummies")
-    pair_a1 = mos(cell, "nfet_01v8_lvt", PAIR_W, PAIR_L, 1, pair_x, pair_y, gate="top")
-    pair_b = mos(cell, "nfet_01v8_lvt", PAIR_W, PAIR_L, 2, pair_x + pitch_pair, pair_y, gate="bottom")
-    pair_a2 = mos(cell, "nfet_01v8_lvt", PAIR_W, PAIR_L, 1, pair_x + 3 * pitch_pair, pair_y, gate="top")
-    pair = pair_a1.strips + pair_b.strips[1:] + pair_a2.strips[1:]
-    dummy_width = 2 * STRIP + PAIR_L
-    pair_dummies = [
-        mos(cell, "nfet_01v8_lvt", PAIR_W, PAIR_L, 1, pair_x - DIFF_SPACE - dummy_width, pair_y, gate="bottom"),
-        mos(cell, "nfet_01v8_lvt", PAIR_W, PAIR_L, 1, pair_a2.diff.x1 + DIFF_SPACE, pair_y, gate="bottom"),
+    pair_cell, pair = draw_pair(edge)
+    low_tap = TAIL_Y + UNIT_W + TAP_GAP
+    turn_x = -PAIR_W / 2
+    turn_y = low_tap + pair["areas"][1].x1
+    place_turned(cell, pair_cell, turn_x, turn_y)
+    strips = [turn(strip, turn_x, turn_y) for strip in pair["strips"]]
+    taps = [turn(side.metal, turn_x, turn_y) for side in pair["taps"]]
+    top_tap, bottom_tap = taps
+    inp_gates = [turn(gate, turn_x, turn_y) for gate in pair["inp"]]
+    vth_gate = turn(pair["vth"], turn_x, turn_y)
+    middle_y = strips[2].cy
+
+    # current mirror of the output stage, XM13 XM14 XM14 XM13 between dummies
+    print("drawing output mirror ABBA with dummies")
+    sink_y = turn(pair["areas"][0], turn_x, turn_y).y1 + TAP_GAP
+    sink = mos(cell, "nfet_01v8", SINK_W, SINK_L, 4, -sink_segment / 2, sink_y, gate="top")
+    sink_dummies = [
+        mos(cell, "nfet_01v8", SINK_W, SINK_L, 1, sink.diff.x0 - DIFF_SPACE - sink_dummy, sink_y, gate="bottom"),
+        mos(cell, "nfet_01v8", SINK_W, SINK_L, 1, sink.diff.x1 + DIFF_SPACE, sink_y, gate="bottom"),
     ]
+    for left, right in ((sink_dummies[0].diff, sink.diff), (sink.diff, sink_dummies[1].diff)):
+        fill_gap(cell, "nsdm", left, right)
 
-    # Fill the implant gaps beside the pair, which are narrower than the implant spacing.
-    for dummy in pair_dummies:
-        gap = bounds([dummy.diff, pair_a1.diff if dummy.diff.x1 < pair_x else pair_a2.diff])
-        rect(cell, "nsdm", gap.x0, gap.y0 - 0.125, gap.x1, gap.y1 + 0.125)
-
-    # mirror, A B B A on one gate
-    print("drawing mirror ABBA")
-    mirror = mos(cell, "pfet_01v8", MIRROR_W, MIRROR_L, 4, mirror_x, mirror_y, gate="top")
-    mirror_dummies = [
-        mos(cell, "pfet_01v8", MIRROR_W, MIRROR_L, 1, mirror_x - DIFF_SPACE - mirror_dummy_width, mirror_y,
-            gate="top"),
-        mos(cell, "pfet_01v8", MIRROR_W, MIRROR_L, 1, mirror.diff.x1 + DIFF_SPACE, mirror_y, gate="top"),
-    ]
-    for dummy in mirror_dummies:
-        gap = bounds([dummy.diff, mirror.diff])
-        rect(cell, "psdm", gap.x0, gap.y0 - 0.125, gap.x1, gap.y1 + 0.125)
-
-    # gain device
-    print("drawing gain device")
-    gain = mos(cell, "pfet_01v8", GAIN_W, GAIN_L, 1, gain_x, gain_y, gate="bottom")
-
-    # inverter and its tap cell
-    print("placing kit inverter")
-    stage_x = gain.strips[1].cx
-    inverter_x = even(pair_dummies[1].diff.x1 + DIFF_SPACE + 0.41 + 1.5)
-    inverter_y = pair_y + 9.0
-    cell.add(gdstk.Reference(kit["sky130_fd_sc_hd__inv_1"], (inverter_x, inverter_y)))
-    cell.add(gdstk.Reference(kit["sky130_fd_sc_hd__tapvpwrvgnd_1"], (inverter_x + 1.38, inverter_y)))
-    right = even(gain.diff.x1 + 1.0)
-
-    # substrate taps
-    print("drawing taps and wells")
-    bottom = tap(cell, "p", left, 0.0, right, 0.41)
-    column_low, column_high = pair_y - 0.56, pair_y + PAIR_W
-    tap_left = tap(cell, "p", pair_dummies[0].diff.x0 - DIFF_SPACE - 0.41, column_low,
-                   pair_dummies[0].diff.x0 - DIFF_SPACE, column_high)
-    tap_right = tap(cell, "p", pair_dummies[1].diff.x1 + DIFF_SPACE, column_low,
-                    pair_dummies[1].diff.x1 + DIFF_SPACE + 0.41, column_high)
+    # pfet loads and copies in one row: XM12 XM3 | XM4 XM11 XM11 XM4 | XM3 XM12
+    print("drawing pfet row M P N O O N P M with dummies")
+    load_y = sink.diff.y1 + BAND
+    middle = mos(cell, "pfet_01v8", LOAD_W, LOAD_L, 4, -load_middle / 2, load_y, gate="bottom")
+    right_x = middle.diff.x1 + DIFF_SPACE
+    segments = [mos(cell, "pfet_01v8", LOAD_W, LOAD_L, 2, -right_x - load_segment, load_y, gate="bottom"),
+                mos(cell, "pfet_01v8", LOAD_W, LOAD_L, 2, right_x, load_y, gate="bottom")]
+    dummy_x = right_x + load_segment + DIFF_SPACE
+    load_dummies = [mos(cell, "pfet_01v8", LOAD_W, LOAD_L, 1, -dummy_x - load_dummy, load_y, gate="top"),
+                    mos(cell, "pfet_01v8", LOAD_W, LOAD_L, 1, dummy_x, load_y, gate="top")]
+    row = [load_dummies[0], segments[0], middle, segments[1], load_dummies[1]]
+    for left, right in zip(row, row[1:]):
+        fill_gap(cell, "psdm", left.diff, right.diff)
 
     # n-well on vdda with its tap
-    well_top = mirror_y + MIRROR_W + 1.0
-    well_left = mirror_dummies[0].diff.x0
-    top = tap(cell, "n", even(well_left - 0.3), well_top, even(gain.diff.x1 + 0.3), well_top + 0.41)
-    rect(cell, "nwell", well_left - 0.5, mirror_y - 0.4, gain.diff.x1 + 0.5, well_top + 0.41 + 0.3)
+    print("drawing taps and wells")
+    well_tap = tap(cell, "n", load_dummies[0].diff.x0 - 0.2, middle.diff.y1 + TAP_GAP,
+                   load_dummies[1].diff.x1 + 0.2, middle.diff.y1 + TAP_GAP + TAP_WIDTH)
+    rect(cell, "nwell", well_tap.outline.x0, middle.diff.y0 - 0.18, well_tap.outline.x1, well_tap.outline.y1)
 
-    # vss: bias strips and dummies down to the substrate strip
+    # inverter and its tap cell in the band, input right over the decide line
+    print("placing kit inverter")
+    inverter_y = sink.diff.y1 + INVERTER_LIFT
+    cell.add(gdstk.Reference(kit["sky130_fd_sc_hd__inv_1"], (INVERTER_X, inverter_y)))
+    cell.add(gdstk.Reference(kit["sky130_fd_sc_hd__tapvpwrvgnd_1"], (INVERTER_X + 1.38, inverter_y)))
+
+    # vss: tail, pair dummies, mirror sources and dummies down to the taps
     print("wiring vss")
-    vss_strips = [bias.strips[index] for index in (0, 2, 4, 6)]
-    vss_strips += [bias_dummies[0].strips[0], bias_dummies[1].strips[1]]
-    for strip in vss_strips:
-        rect(cell, "met1", strip.x0, bottom.metal.y0, strip.x1, strip.y0 + 0.1)
-    tie_top_gate(cell, bias_dummies[0], 0)
-    tie_top_gate(cell, bias_dummies[1], 1)
-    ties = [tie_dummy(cell, pair_dummies[0], 0, tap_left.metal),
-            tie_dummy(cell, pair_dummies[1], 1, tap_right.metal)]
-    for tie, strip in zip(ties, (bias.strips[0], bias.strips[4])):
-        via(cell, strip.cx, tie.y0 + 0.2, "met1", "met2")
-        via(cell, strip.cx, bias_y + 1.5, "met1", "met2")
-        vertical(cell, "met2", strip.cx, bias_y + 1.5, tie.y0 + 0.2, 0.32)
+    for strip in tail.strips[0::2] + [tail_dummies[0].strips[0], tail_dummies[1].strips[1]]:
+        rect(cell, "met1", strip.x0, strip.y1 - 0.1, strip.x1, bottom_tap.cy)
+    for dummy in tail_dummies:
+        tie_dummy(cell, dummy, dummy.diff.y1 - 0.1, bottom_tap.cy)
+    for strip in sink.strips[1::2]:
+        rect(cell, "met1", strip.x0, top_tap.cy, strip.x1, strip.y0 + 0.1)
+    for dummy in sink_dummies:
+        tie_dummy(cell, dummy, top_tap.cy, dummy.diff.y0 + 0.1)
+    for side in (-SIDE_X, SIDE_X):
+        vertical(cell, "met1", side, bottom_tap.cy, top_tap.cy, 0.4)
+    label(cell, "met1", "vss", bottom_tap.x0 + 0.3, bottom_tap.cy)
 
-    # tail
-    print("wiring tail")
-    tail_low, tail_high = bias_y + 1.0, pair_y + 0.6
-    for strip in (bias.strips[1], bias.strips[3]):
-        via(cell, strip.cx, tail_low, "met1", "met2")
-    horizontal(cell, "met2", tail_low, bias.strips[1].cx, bias.strips[3].cx, 0.32)
-    for strip in (pair[1], pair[3]):
-        via(cell, strip.cx, tail_high, "met1", "met2")
-    horizontal(cell, "met2", tail_high, pair[1].cx, pair[3].cx, 0.32)
-    tail_x = (pair[1].cx + pair[2].cx) / 2
-    vertical(cell, "met2", tail_x, tail_low, tail_high, 0.32)
-
-    # inputs
-    print("wiring inp and vth")
-    gate_a = [pair_a1.gates[-1], pair_a2.gates[-1]]
-    for gate in gate_a:
-        via(cell, gate.cx, gate.cy, "met1", "met2")
-    inp = horizontal(cell, "met2", gate_a[0].cy, left, gate_a[1].cx, 0.32)
-    label(cell, "met2", "inp", left + 0.2, inp.cy)
-    gate_b = pair_b.gates[0]
-    vth_y = pair_y - 0.9
-    vertical(cell, "met1", pair[2].cx + 0.3, vth_y - 0.15, gate_b.y1, 0.3)
-    vth = horizontal(cell, "met1", vth_y, left, pair[2].cx + 0.45, 0.3)
-    label(cell, "met1", "vth", left + 0.2, vth.cy)
-    label(cell, "met1", "vbn_disc", bias.gates[-1].cx, bias.gates[-1].cy)
-
-    # mirror dummies to vdda
-    for dummy, outer in zip(mirror_dummies, (0, 1)):
-        tie_top_gate(cell, dummy, outer)
-        for strip in dummy.strips:
-            rect(cell, "met1", strip.x0, strip.y1 - 0.1, strip.x1, top.metal.y1)
-
-    # trim_p: pair and mirror outer strips on one bus
-    print("wiring trim_p and trim_n")
-    trim_p_y = pair_y + PAIR_W + 1.0
-    for strip in (pair[0], pair[4]):
-        rect(cell, "met1", strip.x0, strip.y1 - 0.1, strip.x1, trim_p_y + 0.16)
-        via(cell, strip.cx, trim_p_y, "met1", "met2")
-    for strip in (mirror.strips[0], mirror.strips[4]):
-        rect(cell, "met1", strip.x0, trim_p_y - 0.16, strip.x1, strip.y0 + 0.1)
-        via(cell, strip.cx, trim_p_y, "met1", "met2")
-    trim_p = horizontal(cell, "met2", trim_p_y, mirror.strips[0].cx, mirror.strips[4].cx, 0.32)
-    label(cell, "met2", "trim_p", trim_p.x0 + 0.3, trim_p.cy)
-    tie_top_gate(cell, mirror, 0)
-    tie_top_gate(cell, mirror, 4)
-
-    # trim_n: pair inner drain straight up to the mirror inner drain, then to the gain gate
-    trim_n = rect(cell, "met1", pair[2].x0, pair[2].y1 - 0.1, pair[2].x1, mirror.strips[2].y0 + 0.1)
-    label(cell, "met1", "trim_n", trim_n.cx, trim_n.cy)
-    gain_gate = gain.gates[0]
-    via(cell, mirror.strips[2].cx, gain_gate.cy, "met1", "met2")
-    via(cell, gain_gate.cx, gain_gate.cy, "met1", "met2")
-    horizontal(cell, "met2", gain_gate.cy, mirror.strips[2].cx, gain_gate.cx, 0.32)
-
-    # vdda
+    # vdda: pfet sources and dummies up to the well tap
     print("wiring vdda")
-    vdda_y = mirror_y + 6.0
-    for strip in (mirror.strips[1], mirror.strips[3]):
-        via(cell, strip.cx, vdda_y, "met1", "met2")
-    source = gain.strips[0]
-    rect(cell, "met1", source.x0, source.y1 - 0.1, source.x1, vdda_y + 0.16)
-    via(cell, source.cx, vdda_y, "met1", "met2")
-    horizontal(cell, "met2", vdda_y, mirror.strips[1].cx, source.cx, 0.32)
-    via(cell, source.cx, top.metal.cy, "met1", "met2")
-    vertical(cell, "met2", source.cx, vdda_y, top.metal.cy, 0.32)
-    label(cell, "met1", "vdda", top.metal.x0 + 0.3, top.metal.cy)
+    for strip in (segments[0].strips[1], middle.strips[1], middle.strips[3], segments[1].strips[1]):
+        rect(cell, "met1", strip.x0, strip.y1 - 0.1, strip.x1, well_tap.metal.cy)
+    for dummy in load_dummies:
+        tie_dummy(cell, dummy, dummy.diff.y1 - 0.1, well_tap.metal.cy)
+    label(cell, "met1", "vdda", well_tap.metal.x0 + 0.3, well_tap.metal.cy)
 
-    # stage: sinks, gain drain and inverter input
-    print("wiring stage and inverter")
-    drain = gain.strips[1]
-    via(cell, drain.cx, drain.cy, "met1", "met2")
-    via(cell, bias.strips[5].cx, tail_low, "met1", "met2")
-    horizontal(cell, "met2", tail_low, bias.strips[5].cx, stage_x, 0.32)
-    vertical(cell, "met2", stage_x, tail_low, drain.cy, 0.32)
-    pin_a = via(cell, inverter_x + 0.485, inverter_y + 1.195, "li", "met1")["met1"]
-    via(cell, stage_x, pin_a.cy, "met1", "met2")
-    horizontal(cell, "met1", pin_a.cy, pin_a.x0, stage_x, 0.29)
+    # tail: unit drains up to both tail strips of the pair
+    print("wiring tail")
+    for drain in tail.strips[1::2]:
+        via(cell, drain.cx, drain.y1 - 0.25, "met1", "met2")
+        for strip in (strips[1], strips[3]):
+            via(cell, drain.cx, strip.cy, "met1", "met2")
+        vertical(cell, "met2", drain.cx, drain.y1 - 0.4, strips[1].cy + 0.15, 0.3)
+    gate = tail.gates[0]
+    rect(cell, "met1", -edge, gate.y0, gate.x0 + 0.1, gate.y1)
+    label(cell, "met1", "vbn_disc", -edge + 0.3, gate.cy)
 
-    # hit, vddd and the inverter ground
-    pin_y = via(cell, inverter_x + 0.885, inverter_y + 1.9, "li", "met1")["met1"]
-    hit = horizontal(cell, "met1", pin_y.cy, pin_y.x0, right, 0.29)
-    label(cell, "met1", "hit", right - 0.2, hit.cy)
-    vddd = horizontal(cell, "met1", inverter_y + 2.72, inverter_x, right, 0.48)
-    label(cell, "met1", "vddd", right - 0.2, vddd.cy)
-    horizontal(cell, "met1", inverter_y, tap_right.metal.x0, inverter_x + 1.84, 0.48)
-    label(cell, "met1", "vss", bottom.metal.x0 + 0.3, bottom.metal.cy)
+    # inputs: inp from the right to both A gates, vth from the left to the B gate bar
+    print("wiring inp and vth")
+    for gate in inp_gates:
+        via(cell, gate.cx, gate.cy, "met1", "met2")
+    inp_x = inp_gates[0].cx
+    vertical(cell, "met2", inp_x, inp_gates[1].cy - 0.15, inp_gates[0].cy + 0.15, 0.3)
+    inp = horizontal(cell, "met2", middle_y, inp_x, edge, 0.3)
+    label(cell, "met2", "inp", edge - 0.3, inp.cy)
+    via(cell, vth_gate.cx, vth_gate.cy, "met1", "met2")
+    vth = horizontal(cell, "met2", vth_gate.cy, -edge, vth_gate.cx, 0.3)
+    label(cell, "met2", "vth", -edge + 0.3, vth.cy)
+
+    # filter capacitor over the pair, top plate trim_p and bottom plate trim_n
+    print("drawing filter capacitor over the pair")
+    capacitor = mim(cell, -FILTER_SIZE / 2, middle_y - FILTER_SIZE / 2, FILTER_SIZE, FILTER_SIZE)
+    horizontal(cell, "met4", middle_y, -TRIM_P_X - 0.3, TRIM_P_X + 0.3, 0.8)
+
+    # trim_n: middle pair drain, bottom plate and the middle pfet gate bar
+    # Magic keeps via2 out of the capacitor, so the bottom plate reaches the risers on tabs.
+    print("wiring trim_p and trim_n")
+    bar_n = middle.gates[0]
+    for sign in (-1, 1):
+        x = sign * TRIM_N_X
+        via(cell, x, middle_y, "met1", "met3")
+        horizontal(cell, "met3", middle_y, min(x, sign * capacitor.capm.x1), max(x, sign * capacitor.capm.x1), 0.5)
+        vertical(cell, "met2", x, middle_y - 0.15, bar_n.cy + 0.15, 0.3)
+        via(cell, x, bar_n.cy, "met1", "met2")
+    for drain in (middle.strips[0], middle.strips[4]):
+        tie_strip_to_gate(cell, middle, drain)
+
+    # trim_p: outer pair drains, top plate and the outer pfet gate bars
+    for sign, segment in zip((-1, 1), segments):
+        x = sign * TRIM_P_X
+        bar_p = segment.gates[0]
+        drain = segment.strips[2] if sign < 0 else segment.strips[0]
+        tie_strip_to_gate(cell, segment, drain)
+        rect(cell, "met1", min(drain.x0, x - 0.16), bar_p.cy - 0.16, max(drain.x1, x + 0.16), bar_p.cy + 0.16)
+        for strip in (strips[0], strips[4]):
+            via(cell, x, strip.cy, "met1", "met2")
+        via(cell, x, middle_y, "met2", "met4")
+        vertical(cell, "met2", x, strips[4].cy - 0.15, bar_p.cy + 0.15, 0.3)
+        via(cell, x, bar_p.cy, "met1", "met2")
+    band_y = (sink.gates[0].y1 + middle.gates[0].y0) / 2
+    label(cell, "met2", "trim_p", -TRIM_P_X, band_y)
+    label(cell, "met2", "trim_n", -TRIM_N_X, band_y)
+
+    # mirror: each XM12 drain down to the end of the mirror gate bar, joined there by an XM13 drain
+    print("wiring mirror and decide")
+    bar_m = sink.gates[0]
+    for copy, diode in ((segments[0].strips[0], sink.strips[0]), (segments[1].strips[2], sink.strips[4])):
+        if diode.cx < 0:
+            rect(cell, "met1", copy.cx - 0.15, bar_m.y0, bar_m.x0 + 0.1, bar_m.y1)
+        else:
+            rect(cell, "met1", bar_m.x1 - 0.1, bar_m.y0, copy.cx + 0.15, bar_m.y1)
+        rect(cell, "met1", diode.x0, diode.y1 - 0.1, diode.x1, bar_m.y1)
+        rect(cell, "met1", copy.cx - 0.15, bar_m.y0, copy.cx + 0.15, copy.y0 + 0.1)
+
+    # decide: XM11 drain straight down to the XM14 drain, through the inverter input
+    top = middle.strips[2]
+    bottom = sink.strips[2]
+    via(cell, top.cx, top.y0 + 0.25, "met1", "met2")
+    via(cell, bottom.cx, bottom.y1 - 0.25, "met1", "met2")
+    via(cell, INVERTER_X + 0.485, inverter_y + 1.195, "li", "met2")
+    vertical(cell, "met2", top.cx, bottom.y1 - 0.4, top.y0 + 0.4, 0.3)
+
+    # inverter rails, vss down to the pair tap, vddd and hit out on metal 3
+    print("wiring inverter")
+    right = INVERTER_X + 1.84
+    horizontal(cell, "met1", inverter_y, INVERTER_X, right, 0.48)
+    horizontal(cell, "met1", inverter_y + 2.72, INVERTER_X, right, 0.48)
+    via(cell, RAIL_X, inverter_y, "met1", "met2")
+    via(cell, RAIL_X, top_tap.cy, "met1", "met2")
+    vertical(cell, "met2", RAIL_X, top_tap.cy, inverter_y, 0.3)
+    via(cell, RAIL_X, inverter_y + 2.72, "met1", "met3")
+    vddd = horizontal(cell, "met3", inverter_y + 2.72, RAIL_X, edge, 0.3)
+    label(cell, "met3", "vddd", edge - 0.3, vddd.cy)
+    pin_y = via(cell, INVERTER_X + 0.885, inverter_y + 1.9, "li", "met1")["met1"]
+    horizontal(cell, "met1", pin_y.cy, pin_y.x0, HIT_X, 0.29)
+    via(cell, HIT_X, pin_y.cy, "met1", "met3")
+    hit = horizontal(cell, "met3", pin_y.cy, HIT_X, edge, 0.3)
+    label(cell, "met3", "hit", edge - 0.3, hit.cy)
 
     return cell
 
@@ -254,12 +321,16 @@ def write_png(path):
     import klayout.lay
 
     view = klayout.lay.LayoutView()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
     view.load_layout(GDS)
     view.load_layer_props(os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.tech",
                                        "klayout", "tech", "sky130A.lyp"))
     view.max_hier()
     view.zoom_fit()
-    view.save_image(path, 560, 800)
+    (x0, y0), (x1, y1) = gdstk.read_gds(GDS).top_level()[0].bounding_box()
+    width = 1000
+    view.save_image(path, width, max(200, int(width * (y1 - y0) / (x1 - x0)) + 40))
 
 
 def main():
@@ -271,10 +342,12 @@ def main():
     print("reading kit cells")
     kit = load_kit_cells()
     library = gdstk.Library("discriminator", unit=1e-6, precision=1e-9)
-    library.add(build(kit), *kit.values())
+    cell = build(kit)
+    library.add(cell, *kit.values())
     os.makedirs(os.path.dirname(GDS), exist_ok=True)
     library.write_gds(GDS)
-    print(f"wrote {os.path.relpath(GDS, ROOT)}")
+    (x0, y0), (x1, y1) = cell.bounding_box()
+    print(f"wrote {os.path.relpath(GDS, ROOT)}, {x1 - x0:.2f} x {y1 - y0:.2f} um")
     if arguments.png:
         write_png(arguments.png)
         print(f"wrote {arguments.png}")

@@ -29,6 +29,8 @@ CASCODE_P_AT = (70.0, 15.7)
 CASCODE_N_AT = (68.5, 10.0)
 FEEDBACK_Y = 10.0
 COMPENSATION_AT = (80.5, 5.7)
+# Magic keeps other metal 3 1.34 um from a MIM
+ISLAND_CLEARANCE = 2.0
 HIGH_Y = 14.55
 DEEP_WELL = (93.4, 4.7, 99.6, 14.3)
 
@@ -42,6 +44,7 @@ CASCODE_P_W, CASCODE_L = 4.0, 1.0
 CASCODE_N_W = 2.0
 SINK_W, SINK_L = 0.5, 16.0
 FOLLOWER_W, FOLLOWER_L = 5.0, 1.0
+COMPENSATION_SIZE = 11.0
 
 
 def rect(cell, layer, x0, y0, x1, y1):
@@ -384,15 +387,18 @@ def draw_follower(cell, sinks, source):
 
 
 def draw_compensation(cell, sinks):
-    """Compensation capacitor XCC: top plate on high, plate on vss."""
+    """Compensation capacitor XCC: top plate on high, plate on vss, over the high line."""
     print("preamp: compensation capacitor")
-    capacitor = mim(cell, *COMPENSATION_AT, 7.0, 7.0)
+    capacitor = mim(cell, *COMPENSATION_AT, COMPENSATION_SIZE, COMPENSATION_SIZE)
     strap_x = capacitor.capm.cx
     rect(cell, "met3", strap_x - 0.5, sinks["middle"].metal.cy - 0.3, strap_x + 0.5, capacitor.plate.y0 + 0.1)
     via(cell, strap_x, sinks["middle"].metal.cy, "met1", "met3")
+
+    # Strap the top plate left to an island clear of the plate
     island_y = HIGH_Y
-    rect(cell, "met4", strap_x - 0.25, capacitor.top.y1 - 0.1, strap_x + 0.25, island_y + 0.25)
-    via(cell, strap_x, island_y, "met2", "met4")
+    island_x = capacitor.capm.x0 - ISLAND_CLEARANCE
+    rect(cell, "met4", island_x - 0.25, island_y - 0.25, capacitor.top.x0 + 0.1, island_y + 0.25)
+    via(cell, island_x, island_y, "met2", "met4")
     return {"capacitor": capacitor, "island_y": island_y}
 
 

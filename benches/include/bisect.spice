@@ -4,6 +4,9 @@
 * rise within the next 1 us, and the charge is given back at 2.5 us, so the next slot starts from
 * the baseline. With bisect_charge set the step moves the sensor charge in electrons, otherwise vth.
 set low_v = "$bisect_low_v"
+if $?bisect_low_open eq 0
+  set bisect_low_open = 0
+end
 set high_v = "$bisect_high_v"
 repeat $bisect_steps
   let value = ($low_v + $high_v)/2
@@ -43,10 +46,18 @@ end
 let result = ($low_v + $high_v)/2
 set bisect_result_v = "$&result"
 let span = $bisect_high_v - $bisect_low_v
-if (result - $bisect_low_v) lt span/100
-  echo "bisection: $bisect_result_v lies at the low end of the range"
+* stop a charge search with an error if the trip lies outside its range, unless the caller allows
+* the low end
+* A vth search that ends at its range only prints it, so a faulted channel still reaches the bench's
+* own decisions and fails there.
+set bisect_at_low_v = 0
+if (result - $bisect_low_v) lt span/50
+  set bisect_at_low_v = 1
 end
-if ($bisect_high_v - result) lt span/100
-  echo "bisection: $bisect_result_v lies at the high end of the range"
+if (($bisect_high_v - result) lt span/50) or (($bisect_at_low_v eq 1) and ($bisect_low_open eq 0))
+  echo "bisection: $bisect_result_v lies at an end of the range $bisect_low_v to $bisect_high_v"
+  if $bisect_charge eq 1
+    let bisection_failed = no_such_vector
+  end
 end
 .endc

@@ -65,8 +65,6 @@ In the same run one trim run (one mismatch sample: the global tune and 35 decisi
 
 ## Sign-off
 
-## Sign-off
-
 The project is judged by `signoff`, a required tool that must be on your `PATH` together with ngspice. Only its last line, `SIGNOFF PASS`, is a sign-off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
 | Command | What it does |

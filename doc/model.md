@@ -1,0 +1,145 @@
+# Verilog-A model
+
+The behavioural model of the channel is `model/duitra.va`: one module for the preamplifier and one for the discriminator, both continuous in time and free of event functions (OpenVAF compiles `cross`, `timer`, `transition`, `idtmod` and `absdelay` but gets them wrong). `make model` compiles it with OpenVAF into `build/model/duitra.osdi`, which ngspice loads with `pre_osdi` before it parses a deck. The model takes every parameter from block simulations of the transistors at the same corner, made by the `model` bench of `signoff/duitra.toml`, and that bench compares the model's charge sensitivity with the transistors'.
+
+In the model's decks `benches/model_channel.spice` takes the place of `cells/channel.spice`, so the gain, recovery and threshold benches run unchanged on the model. Its preamplifier and discriminator are the two modules, and the bias (which only takes iref), the injection circuit, the hit latch and the estimated wire loads stay transistors and capacitors. The bench writes the parameters as `.model` cards (`model_cards.spice` in its run folder), and you can include that file to run the model in your own deck.
+
+## Preamplifier
+
+The input node `in` carries the sensor current and its leakage from the bench, the sensor's capacitance, the amplifier's own input capacitance c_in and the feedback capacitance cf to `out`. The amplifier has the open-loop gain a0 and one pole, and `out` follows its state up to a smooth ceiling v_ceiling above the baseline. The Krummenacher pair returns the current
+
+    i_k * tanh((V(out) - v_base) / (2 n U_T))
+
+into `in` through a first-order pole of its mirror, and the bench's leakage is drawn out of `in`, so with leakage the baseline settles 2 n U_T atanh(I_L/i_k) above v_base. The ceiling is V/(1 + (V/v_ceiling)^16)^(1/16) of the amplifier's state V. Its order 16 is a shape constant, chosen so that the 0.75 fC of the sensitivity measurement stays flat within 1% at every corner (the bench prints the ceiling's own loss there, `clip_loss_pct`, below 1e-11 %), whereas a tanh clip at 150 mV would flatten it by 6%. Whatever the state would swing past the ceiling is fed back with the full gain, so the amplifier never winds up (see the notes).
+
+| Parameter | Meaning | Unit | Taken from |
+|---|---|---|---|
+| a0 | open-loop gain | V/V | open preamp's AC response at 1 Hz, `in` to `out` |
+| f_pole | dominant pole | Hz | the open-loop gain's magnitude at the frequency where cf is read, over a0 |
+| cf | feedback capacitance | F | the channel's closed-loop AC response: drawn current over j omega V(out), less the total input capacitance over the open-loop gain, at its largest between the Krummenacher corner and the loop's crossover |
+| c_in | amplifier input capacitance | F | open preamp's input capacitance at the same frequency, less cf |
+| v_in | input operating point | V | open preamp's operating point, no leakage |
+| v_base | output baseline without leakage | V | open preamp's operating point, no leakage |
+| i_k | Krummenacher return current | A | slope of the return after 4 fC with 100 pA, times cf, plus the leakage |
+| n | slope factor of the Krummenacher pair | | small-signal return after 0.05 fC, with i_k |
+| f_mirror | Krummenacher mirror pole | Hz | the same small-signal return |
+| v_ceiling | output ceiling above the baseline | V | peak after 10 fC |
+
+The open preamp is a second preamp with its own bias block and the discriminator's load, its loop closed at DC and opened above a few microhertz by an inductor and a capacitor on `fb` (`benches/model_preamp_ac.sp`). The pulses run on the whole channel (`benches/model_preamp_pulse.sp`). The small-signal return is fitted from its peak over 8 us by the linearised model, with the conductance i_k (1 - (I_L/i_k)^2)/(2 n U_T) and the mirror pole free.
+
+## Discriminator
+
+The discriminator's excess
+
+    V(inp) - V(vth) - v_os - k_trim * (code - 16)
+
+passes one pole and then a tanh stage of gain g, and `hit` crosses half supply where the filtered excess changes sign. The code is read from the five bit inputs as shares of the supply and is centred on 16, as the global tune is. The pole stands ahead of the tanh, because a saturated stage ahead of its pole decides as fast on 1 mV of overdrive as on 50 mV (see the notes).
+
+| Parameter | Meaning | Unit | Taken from |
+|---|---|---|---|
+| g | gain at the trip point | V/V | the discriminator with its DAC at code 16, transfer from `inp` to `hit` at the trip point |
+| f_pole | pole ahead of the decision | Hz | delays from 40 mV under the trip point to 50 and to 10 mV over it, geometric mean of the two poles they ask for |
+| v_os | trip point above vth at code 16 | V | trip point bisected to 1 uV at code 16 |
+| k_trim | trip point step per code | V | trip points at codes 0 and 31 |
+
+The discriminator runs as a block with the bias block, the trim DAC and the hit latch as its load (`benches/model_discriminator.sp`), with vth at the preamp's baseline with leakage plus 2000 e- over cf.
+
+## Model bench
+
+At each corner `python3 -m measure.model_bench` runs the three block decks above, writes the cards, and then runs the gain bench (`benches/gain.sp`) on the transistor channel and on the model channel, the recovery bench on the model and `benches/model_threshold.sp` (the global tune of the model, then its threshold at mid code bisected over the sensor charge as the trim bench does). Every sensitivity is the gain bench's own measurement, passed through `measure/sensitivity.py`. The bench exits non-zero when a simulation fails, when a figure is missing or not finite, or when the tune's bisection ends at an edge of its range. It prints the parameters, these figures, and cross-checks such as the Krummenacher conductance at 1 Hz beside the fitted one.
+
+| Figure | Meaning |
+|---|---|
+| sensitivity_error_pct | absolute difference of the model's and the transistors' sensitivity, in % of the transistors' (locked row `model_agreement`) |
+| sensitivity_mv_fc, transistor_sensitivity_mv_fc | slope of the peak height between 0.25 and 0.75 fC |
+| peaking_ns, transistor_peaking_ns | peaking time after 0.75 fC |
+| return_slope_v_us | the model's return slope after a large charge, (i_k - I_L)/cf |
+| return_us | the model's return within 10 mV of the baseline after 4 fC with 100 pA (own row `model_return`, at most the specification's 20 us) |
+| threshold_mid_e | the model's threshold at mid code after its own global tune |
+| model_delay_ns, model_delay_10mv_ns | the model's delays for the two steps, beside the transistors' discriminator_delay_ns and discriminator_delay_10mv_ns |
+
+The table below is from `signoff sim signoff/duitra.toml model --corner CORNER` on the working tree of 2026-12-22 03:26 UTC, with the reworked discriminator first stage. The preamp, the discriminator and the trim DAC are extracted from their layouts, and the bias, injection and hit latch are schematics. Each corner ran on one core in 42 to 50 s, with other simulations sharing the host.
+
+| Figure | tt | ss_cold | ff_hot | fs_hot |
+|---|---|---|---|---|
+| Transistor sensitivity (mV/fC) | 112.8 | 91.55 | 138.1 | 89.33 |
+| Model sensitivity (mV/fC) | 113.3 | 91.92 | 140.1 | 91.10 |
+| Sensitivity error (%) | 0.47 | 0.40 | 1.41 | 1.98 |
+| Model peaking time (ns) | 190.5 | 183.5 | 208.7 | 200.3 |
+| Transistor peaking time (ns) | 142.2 | 114.2 | 166.9 | 134.2 |
+| Model return slope (V/us) | 0.072 | 0.055 | 0.083 | 0.049 |
+| Model return after 4 fC (us) | 7.21 | 7.65 | 7.67 | 8.51 |
+| Model threshold at mid code (e-) | 1994 | 2006 | 2006 | 2006 |
+| a0 (V/V) | 14270 | 8834 | 16530 | 6177 |
+| f_pole (kHz) | 14.0 | 20.7 | 12.8 | 26.1 |
+| cf (fF) | 8.62 | 10.69 | 6.93 | 10.73 |
+| c_in (fF) | 107.4 | 105.6 | 108.6 | 107.0 |
+| i_k (nA) | 0.720 | 0.688 | 0.674 | 0.630 |
+| n | 1.31 | 1.27 | 1.19 | 1.06 |
+| f_mirror (kHz) | 397 | 295 | 458 | 342 |
+| v_ceiling (mV) | 508 | 389 | 627 | 384 |
+| g (V/V) | 10470 | 13110 | 6481 | 9604 |
+| Discriminator f_pole (MHz) | 1.21 | 1.15 | 1.21 | 1.10 |
+| v_os (mV) | 0.48 | 0.62 | 0.37 | 0.37 |
+| k_trim (mV/code) | 1.30 | 1.24 | 1.38 | 1.29 |
+
+The model's own figures differ from the transistors' where its structure is simpler. Its peaking time is 40 to 70 ns longer, because one amplifier pole, matched where cf is read, stands for the preamp's whole rise. Its return after 4 fC is 10 to 20% longer than the recovery bench's on transistors (6.38 to 7.10 us on the same tree), because after 4 fC the transistors' output peaks lower (367 mV at tt against the model's 408 mV) while both return at the same slope. Its discriminator decides 12 to 13% faster on 50 mV and 14 to 15% slower on 10 mV of overdrive than the reworked first stage, which no single pole ahead of the decision fits better.
+
+## Planted fault
+
+`tests/faults/krummenacher_diode_length.patch` draws the three diode units of the Krummenacher tail chain in `cells/bias.spice` with 2 um instead of 8 um, as if copied from the reference units, which cuts the preamp's Krummenacher tail to about a quarter. The bias block is simulated from its schematic, so the slip reaches every run. The model's parameters follow it (i_k falls from between 0.63 and 0.72 nA to between 0.23 and 0.29 nA), so `model_agreement` still holds (1.1 to 3.1%), and the own row `model_return` catches it: with the patch applied to a copy of the tree, the model's return after 4 fC is 23.3, 22.2, 28.0 and 37.9 us at tt, ss_cold, ff_hot and fs_hot against 20 us, and 7.2 to 8.5 us without it.
+
+## Records
+
+The records that CI does not run are made by `make model-records` from the last sign-off run: the model bench's run folders (`build/signoff/duitra/spec/model/CORNER`, with their cards, header and netlists) and `build/signoff/duitra/spec/values.csv`. Set `MODEL_RECORDS` to pass other folders, for example `MODEL_RECORDS='--models build/signoff/final_{corner}/spec/model/{corner} --values build/signoff/final_values/spec/values.csv'`. The target fails with a message when a folder or the values are missing. It rewrites the block below and the plots `doc/plots/model_*.png`.
+
+- Linearity: the peak above the baseline for 0.1 to 10 fC, as the gain bench measures it (`benches/model_linearity.sp`).
+- Overload: the return within 10 mV after 1 to 10 fC with 100 pA, as the recovery bench measures it (`benches/model_overload.sp`).
+- S-curves: the global tune on the noiseless model, then 50 shots at each of nine charges about 2000 e- with a white input noise current (`benches/model_scurve.sp`, trrandom with a fixed seed, a new Gaussian value every 10 ns). The noise is sized so that the linearised model has the transistors' ENC at that corner, made as `measure/enc.py` makes it: integrated to 1 GHz at the decision node over the peak response per electron there. These runs use `benches/model_channel_lean.spice`, which leaves out the bias, injection and hit latch transistors and keeps the runs to seconds.
+- Trim search: for each sample of the sign-off run, the model's threshold starts at that sample's untrimmed threshold and moves by that sample's own step per code, from its searched code and its threshold after trim (the corner's median step where the search stayed within one code of 16). The search runs from the top bit, centred on 16, keeps a bit when more than half of 2^repeats injections of 2000 e- fired, and adds to each injection a Gaussian charge with the sigma of the model's S-curve, in 50 seeded searches for every sample. The table gives the model's noiseless dispersion beside the noisy ones and the transistors' own, and the increment that noise adds in quadrature, which is what this record measures.
+
+<!-- records begin -->
+
+Made by `make model-records` from `signoff sim` of the model bench at each corner and of the trim and noise benches with 6 mismatch samples a corner, on the working tree of 2026-12-22 03:26 UTC (preamp, discriminator and trim DAC extracted). Figures are the model's unless a column names the transistors.
+
+| Corner | Sensitivity 0.25-0.75 fC (mV/fC) | Within 1% of that line up to (fC) | Largest peak (mV) |
+|---|---|---|---|
+| tt | 113.3 | 3 | 468 |
+| ss_cold | 91.9 | 3 | 362 |
+| ff_hot | 140.1 | 2 | 574 |
+| fs_hot | 91.1 | 3 | 356 |
+
+| Corner | Return after 1 fC (us) | Return after 2 fC (us) | Return after 4 fC (us) | Return after 6 fC (us) | Return after 10 fC (us) |
+|---|---|---|---|---|---|
+| tt | 2.4 | 4.0 | 7.2 | 10.4 | 16.9 |
+| ss_cold | 2.6 | 4.2 | 7.6 | 11.0 | 17.9 |
+| ff_hot | 2.5 | 4.2 | 7.7 | 11.1 | 18.1 |
+| fs_hot | 2.9 | 4.8 | 8.5 | 12.3 | 19.8 |
+
+| Corner | Transistor ENC (e-) | Noise current (nA rms per 10 ns) | S-curve threshold (e-) | S-curve sigma (e-) |
+|---|---|---|---|---|
+| tt | 103.4 | 0.191 | 1972 | 72.9 |
+| ss_cold | 102.9 | 0.176 | 1975 | 72.0 |
+| ff_hot | 106.6 | 0.206 | 1971 | 74.8 |
+| fs_hot | 116.0 | 0.192 | 1983 | 77.4 |
+
+Each noisy search is repeated with 50 seeds for every sample.
+
+| Corner | Samples | Transistors, trimmed sigma (e-) | Model without noise (e-) | 1 per bit (e-) | 4 per bit (e-) | 32 per bit (e-) | Noise adds, 1 per bit (e-) | Noise adds, 4 per bit (e-) | Noise adds, 32 per bit (e-) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 6 | 24.6 | 15.7 | 70.7 | 47.2 | 20.8 | 68.9 | 44.4 | 13.6 |
+| ss_cold | 6 | 10.5 | 10.6 | 70.6 | 51.8 | 15.5 | 69.8 | 50.7 | 11.4 |
+| ff_hot | 6 | 14.6 | 24.3 | 68.3 | 43.2 | 30.3 | 63.8 | 35.8 | 18.0 |
+| fs_hot | 6 | 29.3 | 30.1 | 76.3 | 49.6 | 31.0 | 70.2 | 39.5 | 7.3 |
+
+<!-- records end -->
+
+In the run above the S-curves come out narrower (sigma 72 to 77 e-) than the ENC that sizes their noise (103 to 116 e-). The noise at `out` matches the linearised model's prediction (1.55 mV against 1.59 mV rms at fs_hot, 400 us of noise alone), so the difference comes from the decision rather than the noise source, as the discriminator fires on the largest excursion within its 1 us window. One injection per bit adds 64 to 70 e- in quadrature to the trimmed spread, four add 36 to 51 e-, and 32 add 7 to 18 e-, so only the search with 32 injections per bit keeps the trimmed dispersion near its noiseless value once the channel's noise is present.
+
+![Model linearity](plots/model_linearity.png)
+
+![Model return after overloads](plots/model_overload.png)
+
+![Model S-curves with seeded noise](plots/model_scurves.png)
+
+![Model trim search with noise](plots/model_trim_search.png)
