@@ -19,11 +19,11 @@ save hit hit_q
 * untrimmed threshold at mid code
 set running = 0
 set slot_v = 0
-set run_end = 301u
+set run_end = 261u
 set bisect_charge = 1
 set bisect_low_v = 600
 set bisect_high_v = 3800
-set bisect_steps = 7
+set bisect_steps = 6
 .endc
 .include $ROOT/benches/include/bisect.spice
 .control
@@ -31,25 +31,26 @@ set untrimmed_v = "$bisect_result_v"
 echo "threshold at mid code: $untrimmed_v e-"
 
 * thresholds at both ends of the trim range
-* The half range lies between about 900 e- (ff_hot) and 1600 e- (fs_hot), so each end is searched
-* over 1400 e- on its side of the mid-code threshold. A channel whose threshold at code 0 lies under
-* 100 e- fires at rest, so its half range is taken from the upper half alone.
+* The half range lies between about 1100 e- (ff_hot) and 1900 e- (fs_hot), so each end is searched
+* over 1600 e- on its side of the mid-code threshold. A channel whose threshold at code 0 lies under
+* 100 e- fires at rest, so where the search at code 0 ends at the low end of its range, the half
+* range is taken from the upper half alone.
 let index = 0
 while index < 5
   alter vcode$&index dc = 0
   let index = index + 1
 end
-let low = $untrimmed_v - 1900
-let high = $untrimmed_v - 500
+let low = $untrimmed_v - 2300
+let high = $untrimmed_v - 700
 if low lt 100
   let low = 100
 end
-if high lt 300
-  let high = 300
+if high lt 500
+  let high = 500
 end
 set bisect_low_v = "$&low"
 set bisect_high_v = "$&high"
-set bisect_steps = 5
+set bisect_steps = 4
 set bisect_low_open = 1
 .endc
 .include $ROOT/benches/include/bisect.spice
@@ -63,8 +64,8 @@ while index < 5
   alter vcode$&index dc = $supply_v
   let index = index + 1
 end
-let low = $untrimmed_v + 500
-let high = $untrimmed_v + 1900
+let low = $untrimmed_v + 700
+let high = $untrimmed_v + 2300
 set bisect_low_v = "$&low"
 set bisect_high_v = "$&high"
 .endc
@@ -82,11 +83,13 @@ alter vsearch_enable dc = 1
 .control
 
 * threshold at the searched code
+* The searched code fired on 2000 e- through Cinj and the next code up did not, so the threshold
+* lies within an LSB (at most 120 e-) under 2000 e-, and Cinj's mismatch moves it by about 10 e-.
 alter @vinj_lo[pwl] = [ 0 $injection_high_v ]
 alter vsearch_enable dc = 0
-set bisect_low_v = 1600
-set bisect_high_v = 2400
-set bisect_steps = 6
+set bisect_low_v = 1840
+set bisect_high_v = 2060
+set bisect_steps = 4
 .endc
 .include $ROOT/benches/include/bisect.spice
 .control
@@ -95,7 +98,7 @@ let trimmed = $bisect_result_v
 let half_range = ($code_full_v - $code_zero_v)/2
 if $code_zero_floor_v eq 1
   let half_range = ($code_full_v - untrimmed)*15.5/15
-  echo "threshold at code 0 under 100 e-: half range from codes 16 and 31"
+  echo "threshold at code 0 at the low end of its range: half range from codes 16 and 31"
 end
 echo "half_range_from_top = $code_zero_floor_v"
 let offset_per_range = (untrimmed - 2000)/half_range

@@ -50,11 +50,16 @@ let span = $bisect_high_v - $bisect_low_v
 * the low end
 * A vth search that ends at its range only prints it, so a faulted channel still reaches the bench's
 * own decisions and fails there.
+* Only a search whose every step went the same way ends within span/2^steps of an end.
+let edge = span
+repeat $bisect_steps
+  let edge = edge/2
+end
 set bisect_at_low_v = 0
-if (result - $bisect_low_v) lt span/50
+if (result - $bisect_low_v) lt edge
   set bisect_at_low_v = 1
 end
-if (($bisect_high_v - result) lt span/50) or (($bisect_at_low_v eq 1) and ($bisect_low_open eq 0))
+if (($bisect_high_v - result) lt edge) or (($bisect_at_low_v eq 1) and ($bisect_low_open eq 0))
   echo "bisection: $bisect_result_v lies at an end of the range $bisect_low_v to $bisect_high_v"
   if $bisect_charge eq 1
     let bisection_failed = no_such_vector

@@ -38,7 +38,7 @@ set bisect_high_v = "$&upper"
 
 * bisect vth until mid code just fires on the same charge within the window
 set bisect_charge = 0
-set bisect_steps = 6
+set bisect_steps = 5
 .endc
 .include $ROOT/benches/include/bisect.spice
 .control

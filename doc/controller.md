@@ -1,62 +1,6 @@
 # Trim-search controller
 
-`trim_search` (`rtl/trim_search.sv`) finds each pixel's trim code. It is one synthesisable SystemVerilog module on sky130_fd_sc_hd, clocked at 50 MHz and shared by a column of pixels, and the pixel's code register sits outside it. From the top bit down, the controller sets a trial code, injects a fixed charge through the pixel's test capacitor and reads the pixel's latched hit. With 2^repeats injections per bit, a bit is kept when more than half of them fired. A higher code raises the threshold, so the search ends on the highest code at which the pixel still fires. Between searches the controller passes the periphery's test pulse and readout clear straight to the pixel lines, so the hit latches stay armed and the clock can be stopped.
-
-## Ports
-
-Every port is a vddd logic level. Clock numbers count 20 ns clocks from the start of a slot.
-
-| Port | Direction | Function and timing |
-|---|---|---|
-| clk | in | 50 MHz. It may be stopped while the controller is idle or in reset. |
-| rst_n | in | Active low. Assertion takes effect at once, with no clock. Release takes effect on the second rising clock edge after rst_n rises. |
-| start | in | A rising edge while idle begins a search, whose first slot starts on the second rising clock edge after start rises. A rising edge while busy is ignored, and a start held high through reset begins nothing. |
-| repeats[2:0] | in | 2^repeats injections per bit (1 to 32), sampled when the search begins. It may change during a search. |
-| hit_q | in | The pixel's latched hit, asynchronous to clk. It passes a two-flop synchroniser whose first stage is held low while idle. |
-| test_inj | in | The periphery's test pulse. It drives inj while idle and is ignored while busy and in reset. |
-| read_clear | in | The periphery's readout clear. It drives clear while idle and is ignored while busy and in reset. |
-| code[4:0] | out | Trial code during a search, the result after it, held until the next start. It is 16 (mid scale, where the global tune is made) after reset. |
-| clear | out | High in reset. In a search it is high from clock 0 to 48 of each slot and low from clock 49 to 499. Idle, it follows read_clear. |
-| inj | out | Low in reset. In a search it is high from clock 50 to 124 of each slot. Idle, it follows test_inj. |
-| busy | out | High from clock 0 of the first slot until the last slot ends |
-| done | out | High from the end of a search until the next start, low in reset |
-
-## Search timing
-
-A slot is 500 clocks (10 us). The trial code changes only at clock 0, while clear holds the latch. clear falls at clock 49, one clock before inj rises at clock 50. hit_q as it stands at clock 100, 1 us after inj rose, decides the slot. That value leaves the synchroniser two clocks later and is counted at clock 102. inj falls at clock 125, 0.5 us after the read, so the return step of the injection can never reach into the decision window. The remaining 7.5 us let the return step settle before the next slot.
-
-```
-clock        0            49 50              100          125                          499 | 0
-time (us)    0          0.98 1.00            2.00         2.50                         9.98 | 10.00
-
-code        =X========== trial code, held for every injection of the bit ===========X= next
-clear        ------------\__________________________________________________________/-------
-inj          _____________/---------------------------------\____________________________
-hit_q        _____________....../--------------------------------------------------\_______
-                                 hit within 1 us    ^ read at clock 100, counted at 102
-```
-
-A search takes 5 x 2^repeats slots, so 50 us with one injection per bit and 1.6 ms with 32. It ends on the clock edge that closes the last slot, where busy falls, done rises and code takes the result. From then on no register changes until the next start, whether or not the clock runs, and only the pass-through lines move.
-
-A hit still latched when a slot begins (from an earlier test pulse or from the return step of the previous slot) is cleared at clock 0. The latch sets at once if the pixel's hit is still high when clear falls, so start a search only once the pixel's last hit has ended, which can take several microseconds after a large charge.
-
-## Registers
-
-The controller holds 43 flip-flops. All but the reset synchroniser are reset by its output, so they are asserted with rst_n and released on a clock edge.
-
-| Register | Bits | Reset | Function |
-|---|---|---|---|
-| reset_sync | 2 | 0 | releases reset on a clock edge |
-| start_sample, start_last | 2 | 1 | start synchroniser and edge detector |
-| hit_sample, hit_held | 2 | 0 | hit_q synchroniser, its first stage held low while idle |
-| tick | 9 | 0 | clock within the slot, 0 to 499 |
-| slot | 5 | 0 | injection within the bit |
-| fired | 6 | 0 | injections of the bit that fired |
-| probe | 5 | 0 | one-hot bit on trial |
-| repeats_held | 3 | 0 | repeats sampled at start |
-| code | 5 | 16 | trial code, then the result |
-| busy, done | 2 | 0 | status |
-| clear_slot, inj_slot | 2 | 1, 0 | pixel lines in a search |
+This page covers how `trim_search` (`rtl/trim_search.sv`) is verified, placed and routed, and simulated in ngspice. Its ports, slot timing and registers are in the [datasheet](datasheet.md#trim-search-controller).
 
 ## Verification
 

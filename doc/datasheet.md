@@ -1,8 +1,37 @@
 # DUITRA channel datasheet
 
-DUITRA is a trimmed charge-sensitive pixel channel for a SKY130 monolithic tracker. Charge collected on the deep n-well diode is integrated on a 2 x 2 um MIM feedback capacitor by a folded-cascode preamplifier with an NMOS source follower. A Krummenacher network discharges the capacitor at constant current, so the output returns to its baseline linearly, and the same slow loop holds the baseline near vref and sinks the sensor leakage. A continuous-time discriminator compares the output with a global threshold vth, and a 5-bit current-steering DAC in the discriminator's load moves each channel's threshold. A test-charge capacitor with its switch and a hit latch let a shared controller search each channel's trim code.
+DUITRA is a trimmed charge-sensitive pixel channel for a SKY130 monolithic tracker. Charge collected on the deep n-well diode is integrated on a 2 x 2 um MIM feedback capacitor by a folded-cascode preamplifier with an NMOS source follower. A Krummenacher network discharges the capacitor at constant current, so the output returns to its baseline linearly, and the same slow loop holds the baseline near vref and sinks the sensor leakage. A continuous-time discriminator compares the output with a global threshold vth, and a 5-bit current-steering DAC in the discriminator's load moves each channel's threshold. A test-charge capacitor with its switch and a hit latch let a shared controller, `trim_search` in SystemVerilog, search each channel's trim code. A continuous Verilog-A model of the preamplifier and the discriminator takes its parameters from the transistors at each corner and carries the records that are too long for CI.
 
-The preamp, the discriminator and the trim DAC are drawn, and every channel figure in this document is simulated with those three blocks extracted from their layouts (capacitance only), while the bias, injection and hit latch stay schematics with the estimated wire loads of `cells/wires.spice` between blocks. The results, noise and limitation sections come from `signoff run signoff/duitra.toml` as run by `.ci/run`, the block rows from `signoff run` on `signoff/preamp.toml`, `signoff/discriminator.toml`, `signoff/trimdac.toml` and `signoff/opmargin.toml`. In the block sections, gm/ID values are read from the tt tables of `sizing/tables.py`.
+The preamp, the discriminator and the trim DAC are drawn, and every channel figure in this document is simulated with those three blocks extracted from their layouts (capacitance only), while the bias, injection and hit latch stay schematics with the estimated wire loads of `cells/wires.spice` between blocks. Each figure below names the run that made it and whether it comes from the extracted layouts, the schematics, the model or the RTL. The results, noise and limitation sections come from `signoff run signoff/duitra.toml` as run by `.ci/run`, the block rows from `signoff run` on `signoff/preamp.toml`, `signoff/discriminator.toml`, `signoff/trimdac.toml` and `signoff/opmargin.toml`. In the block sections, gm/ID values are read from the tt tables of `sizing/tables.py`.
+
+## Block diagram
+
+```
+ sensor (bench)        injection <- inj, vinj_hi, vinj_lo
+ 300 fF, 100 pA            | Cinj 1 x 1 um
+      |                    v
+ in --+------+--> [ preamp ] --out--> [ discriminator ] --hit--> [ hitlatch ] --> hit_q
+             |     folded cascode,      ^    trim_p, trim_n  ^                  ^ clear
+             |     NMOS follower       vth        |          |                  |
+             +<--- CF and Krummenacher     [ trimdac ] <-- code4..code0         |
+                   feedback (fb = out)                          ^               |
+ iref --> [ bias ] --> gate voltages for every block            |               |
+                                                   [ trim_search ] (shared by a column)
+                                  start, repeats, test_inj, read_clear, clk, rst_n
+```
+
+## Operating conditions
+
+| Quantity | Range | Note |
+|---|---|---|
+| vdda, vddd | 1.7 to 1.9 V | both supplies at the same level |
+| Temperature | 0 to 70 C | |
+| iref | 1 uA into the bias block | from the periphery |
+| vref | 0.56 V through 10 kOhm | sets the baseline near 0.60 V |
+| vth | 0.62 to 0.65 V after the global tune | one value for the matrix, set at 2000 e- on the mismatch-free channel at mid code |
+| Sensor | 300 fF, up to 100 pA of leakage | leakage at 70 C |
+| Test charge | vinj_hi 1.3 V, vinj_lo 0.09 to 0.16 V lower for 2000 e- | from the corner's Cinj without its mismatch |
+| Controller clock | 50 MHz while a search runs | may stop while idle |
 
 ## Sign conventions
 
@@ -17,23 +46,87 @@ Charge is given in electrons and is positive for collected electrons. The sensor
 | vref | analog in | vdda | baseline reference, 0.56 V |
 | vth | analog in | vdda | global threshold |
 | iref | current in | vdda | 1 uA reference current into the bias block |
-| inj | digital in | vddd | high while the test charge is applied |
+| inj | digital in | vddd | high while the test charge is applied, 1.5 us in a search slot (from the controller) |
 | vinj_hi, vinj_lo | analog in | vddd | levels of the injection capacitor's bottom plate |
-| clear | digital in | vddd | active-high reset of the hit latch |
-| code4 to code0 | digital in | vddd | trim code, code4 most significant |
+| clear | digital in | vddd | active-high reset of the hit latch, falls 20 ns before inj rises in a search slot |
+| code4 to code0 | digital in | vddd | trim code, code4 most significant, changed only while clear is high |
 | hit | digital out | vddd | high while out is above the trimmed threshold |
-| hit_q | digital out | vddd | latched hit, held until clear |
+| hit_q | digital out | vddd | latched hit, held until clear, read 1 us after inj rises |
 | vdda, vddd, vss | supply | | 1.7 to 1.9 V, both supplies at the same level |
 
 ## Normal operation
 
-At rest the Krummenacher loop holds `out` about 40 mV above vref, near 0.60 V. The mirror returns a third of its diode current, so the pair settles with three quarters of its 1.5 nA tail in the device on `out` and a quarter in the device on `in`, and the leakage moves that split a little. A charge Q raises `out` by about Q/CF with a peaking time of 90 to 190 ns. The device on `in` then turns off and the mirror output, a third of the tail, pulls `out` back at about 0.04 V/us with the leakage. The return undershoots the baseline by 2 to 5 mV after 2000 e- and by 5 to 8 mV after 10 fC, and has settled within 0.02 mV 10 us after a charge that is given back. The figure shows `out` at the four corners.
+At rest the Krummenacher loop holds `out` about 40 mV above vref, near 0.60 V. The mirror returns a third of its diode current, so the pair settles with three quarters of its 1.5 nA tail in the device on `out` and a quarter in the device on `in`, and the leakage moves that split a little. A charge Q raises `out` by about Q/CF with a peaking time of about 300 to 350 ns. The device on `in` then turns off and the mirror output, a third of the tail, pulls `out` back at about 0.04 V/us with the leakage. The return undershoots the baseline by UNDERSHOOT_2000 mV after 2000 e- and by UNDERSHOOT_10FC mV after 10 fC. The figure shows `out` at the four corners.
 
 ![Pulse response at the four corners](plots/pulse_response.png)
 
 The global threshold is set as a chip's global tune would set it, once for the corner and never from the channel itself. The bench switches the kit's mismatch off, bisects vth until the mismatch-free channel at mid code (16) with 100 pA of leakage fires on 2000 e- from the sensor within 1 us, and restores the mismatch and the tuned vth for the channel under test. Each channel's baseline, gain and discriminator offsets therefore stay in its untrimmed spread, and the untrimmed thresholds centre on 2000 e-.
 
-A higher trim code raises the threshold. The trim search runs from the top bit, one 10 us slot a bit: the bit is set while `clear` holds the hit latch through a 1 us DAC wait, `clear` falls one 50 MHz clock before `inj` rises, `inj` injects 2000 e- through Cinj, `hit_q` is read 1 us after `inj` rises, and `inj` falls 0.5 us after the read. The bit is kept when the channel fired. The step is set from the injection capacitor of the corner (2.645 fF at tt, 3.457 fF at ss_cold and fs_hot, 1.981 fF at ff_hot) without its mismatch. A threshold is the smallest charge from the sensor that sets `hit` within 1 us of the charge, and the search, its check and every threshold measurement use that one window.
+A higher trim code raises the threshold. The controller searches each channel's code from the top bit, one 10 us slot an injection, with 2000 e- injected through Cinj, and keeps the bit when the channel fired (see the controller's slot timing below). The step is set from the injection capacitor of the corner (2.645 fF at tt, 3.457 fF at ss_cold and fs_hot, 1.981 fF at ff_hot) without its mismatch. A threshold is the smallest charge from the sensor that sets `hit` within 1 us of the charge, and the search, its check and every threshold measurement use that one window.
+
+Two benches run the search on the transistor channel. The channel bench runs the controller's RTL through d_cosim (Icarus) against the channel at the four corners: the search, then a hit train through `test_inj` and `read_clear` with the code held, then the same search again from ngspice control code, and both searches must find the same code. The trim bench runs its 120 mismatch samples with the control-code search, which follows the controller's slot timing exactly, because a reset that each sample's global tune needs would end the co-simulation (see the notes).
+
+## Trim-search controller
+
+`trim_search` (`rtl/trim_search.sv`) finds each pixel's trim code. It is one synthesisable SystemVerilog module on sky130_fd_sc_hd, clocked at 50 MHz and shared by a column of pixels, and the pixel's code register sits outside it. From the top bit down, the controller sets a trial code, injects a fixed charge through the pixel's test capacitor and reads the pixel's latched hit. With 2^repeats injections per bit, a bit is kept when more than half of them fired. A higher code raises the threshold, so the search ends on the highest code at which the pixel still fires. Between searches the controller passes the periphery's test pulse and readout clear straight to the pixel lines, so the hit latches stay armed and the clock can be stopped.
+
+### Ports
+
+Every port is a vddd logic level. Clock numbers count 20 ns clocks from the start of a slot.
+
+| Port | Direction | Function and timing |
+|---|---|---|
+| clk | in | 50 MHz. It may be stopped while the controller is idle or in reset. |
+| rst_n | in | Active low. Assertion takes effect at once, with no clock. Release takes effect on the second rising clock edge after rst_n rises. |
+| start | in | A rising edge while idle begins a search, whose first slot starts on the second rising clock edge after start rises. A rising edge while busy is ignored, and a start held high through reset begins nothing. |
+| repeats[2:0] | in | 2^repeats injections per bit (1 to 32), sampled when the search begins. It may change during a search. |
+| hit_q | in | The pixel's latched hit, asynchronous to clk. It passes a two-flop synchroniser whose first stage is held low while idle. |
+| test_inj | in | The periphery's test pulse. It drives inj while idle and is ignored while busy and in reset. |
+| read_clear | in | The periphery's readout clear. It drives clear while idle and is ignored while busy and in reset. |
+| code[4:0] | out | Trial code during a search, the result after it, held until the next start. It is 16 (mid scale, where the global tune is made) after reset. |
+| clear | out | High in reset. In a search it is high from clock 0 to 48 of each slot and low from clock 49 to 499. Idle, it follows read_clear. |
+| inj | out | Low in reset. In a search it is high from clock 50 to 124 of each slot. Idle, it follows test_inj. |
+| busy | out | High from clock 0 of the first slot until the last slot ends |
+| done | out | High from the end of a search until the next start, low in reset |
+
+### Slot timing
+
+A slot is 500 clocks (10 us). The trial code changes only at clock 0, while clear holds the latch. clear falls at clock 49, one clock before inj rises at clock 50. hit_q as it stands at clock 100, 1 us after inj rose, decides the slot. That value leaves the synchroniser two clocks later and is counted at clock 102. inj falls at clock 125, 0.5 us after the read, so the return step of the injection can never reach into the decision window. The remaining 7.5 us let the return step settle before the next slot.
+
+```
+clock        0            49 50              100          125                          499 | 0
+time (us)    0          0.98 1.00            2.00         2.50                         9.98 | 10.00
+
+code        =X========== trial code, held for every injection of the bit ===========X= next
+clear        ------------\__________________________________________________________/-------
+inj          _____________/---------------------------------\____________________________
+hit_q        _____________....../--------------------------------------------------\_______
+                                 hit within 1 us    ^ read at clock 100, counted at 102
+```
+
+A search takes 5 x 2^repeats slots, so 50 us with one injection per bit and 1.6 ms with 32. It ends on the clock edge that closes the last slot, where busy falls, done rises and code takes the result. From then on no register changes until the next start, whether or not the clock runs, and only the pass-through lines move.
+
+A hit still latched when a slot begins (from an earlier test pulse or from the return step of the previous slot) is cleared at clock 0. The latch sets at once if the pixel's hit is still high when clear falls, so start a search only once the pixel's last hit has ended, which can take several microseconds after a large charge.
+
+### Registers
+
+The controller holds 43 flip-flops. All but the reset synchroniser are reset by its output, so they are asserted with rst_n and released on a clock edge.
+
+| Register | Bits | Reset | Function |
+|---|---|---|---|
+| reset_sync | 2 | 0 | releases reset on a clock edge |
+| start_sample, start_last | 2 | 1 | start synchroniser and edge detector |
+| hit_sample, hit_held | 2 | 0 | hit_q synchroniser, its first stage held low while idle |
+| tick | 9 | 0 | clock within the slot, 0 to 499 |
+| slot | 5 | 0 | injection within the bit |
+| fired | 6 | 0 | injections of the bit that fired |
+| probe | 5 | 0 | one-hot bit on trial |
+| repeats_held | 3 | 0 | repeats sampled at start |
+| code | 5 | 16 | trial code, then the result |
+| busy, done | 2 | 0 | status |
+| clear_slot, inj_slot | 2 | 1, 0 | pixel lines in a search |
+
+The controller's verification, its place and route and its use in ngspice are described in [controller.md](controller.md).
 
 ## Preamplifier
 
@@ -43,7 +136,7 @@ A higher trim code raises the threshold. The trim search runs from the top bit, 
 | Folding source XM2 | pfet_01v8, 38 fingers of 0.5/8 | gm/ID 5.9 /V keeps its noise well below the input device's. Fingers of exactly the bias unit's width keep the mirror ratio (see the notes). |
 | Folded cascode XM3, XM4 | pfet_01v8 4/1, nfet_01v8 2/1 at 1 uA | The folded branch runs at 1 uA, and the other 0.5 uA of the plan goes to the input device. |
 | Sinks XM5, XM7 | four nfet_01v8 0.5/16 units each | gm/ID 6.8 /V keeps their current noise small. |
-| Compensation XCC | cap_mim_m3_1 7 x 7 um, about 100 fF on `high` | sets the 1 fC peaking time near 200 ns, which the series noise needs |
+| Compensation XCC | cap_mim_m3_1 11 x 11 um, about 250 fF on `high` | sets the 1 fC peaking time near 320 ns and the bandwidth of the series noise |
 | Follower XM6 | nfet_01v8_lvt 5/1 at 1 uA, body on its source | in its own p-well, VGS 0.40 to 0.49 V, which puts `high` near 1.05 V |
 | Feedback XCF | cap_mim_m3_1 2 x 2 um | 9.25 fF at tt, 7.5 to 11.2 fF over the cap corners |
 | Krummenacher pair XMK1, XMK2 | nfet_01v8 1/4, two fingers, common-centroid | weak inversion at 1.2 and 0.3 nA with the leakage |
@@ -67,14 +160,16 @@ The bench's 1 uA enters a diode of four nfet_01v8 1/2 units. A pfet_01v8 0.5/8 u
 
 ## Discriminator
 
-An nfet_01v8_lvt pair drives a pfet_01v8 mirror, a pfet_01v8 common-source stage with an NMOS sink amplifies the mirror output, and sky130_fd_sc_hd__inv_1 on vddd restores logic levels at `hit`. `trim_p` is the drain of the device on `out` and the mirror's diode side. `trim_n` is the drain of the device on vth, the mirror output and the first-stage output, where the noise is taken.
+An nfet_01v8_lvt pair with pfet_01v8 diode loads forms a low-gain first stage whose two outputs, `trim_p` (the drain of the device on `out`) and `trim_n` (the drain of the device on vth), stay within a few tens of mV of each other. The trim DAC hangs on these two nodes, so its capacitance sees only a small linear swing. Two more pfets copy the load currents, one directly onto `decide` and one through an nfet mirror that pulls `decide` down, so only the few fF of `decide` are slewed, and sky130_fd_sc_hd__inv_1 on vddd makes `hit`. A MIM capacitor between `trim_p` and `trim_n` sets the first stage's differential pole near 4 MHz, which filters the preamplifier's white noise ahead of the decision. The ENC is taken between `trim_p` and `trim_n`.
 
 | Group | Devices | Reason |
 |---|---|---|
-| Input pair XM1, XM2 | nfet_01v8_lvt 40/1, two fingers, A B B A with dummies | gm/ID 27 /V at 0.95 uA, about 1.2 mV of offset from 40 um2 of gate. XM2 sits inside, so its two fingers share one drain diffusion, because the drain capacitance of `trim_n` sets the delay. |
-| Mirror load XM3, XM4 | pfet_01v8 16/4, two fingers, A B B A with dummies | VSG 1.16 V at ss_cold keeps `trim_p` at 0.54 V for a 0.85 V input, about 0.7 mV of offset referred to the input |
-| Tail XM5 to XM8 | four nfet_01v8 2/2 units | 1.88 uA |
-| Gain stage XM11, XM9, XM10 | pfet_01v8 0.74/1, two 2/2 sink units | The gain device is five times weaker than the mirror in W/L, so `trim_n` balances near `trim_p` and the mid-code trip stays within 0.5 mV of vth. |
+| Input pair XM1, XM2 | nfet_01v8_lvt 40/1, two fingers, A B B A with dummies | gm/ID 26 /V at 1 uA a side, about 1.2 mV of offset from 40 um2 of gate |
+| Diode loads XM3, XM4 | pfet_01v8 5/4, two fingers | gm/ID 10 /V gives a first-stage gain near 2 and leaves 0.45 V on the pair's drains at ss_cold |
+| Copies XM11, XM12 | pfet_01v8 5/4, two fingers, in one row with the loads (XM12 XM3, XM4 XM11 XM11 XM4, XM3 XM12) between dummies | one to one, so every device shares one centroid |
+| Mirror XM13, XM14 | nfet_01v8 3/8, A B B A with dummies | turns the copy of `trim_p` into the pull-down of `decide` |
+| Tail XM5 to XM8 | four nfet_01v8 2/2 units | 2 uA |
+| Filter XCD | cap_mim_m3_1 10 x 10 um between `trim_p` and `trim_n` | trades the ENC against the 100 ns delay row (see the notes) |
 
 ## Trim DAC
 
