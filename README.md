@@ -1,20 +1,20 @@
 # DUITRA
 
-DUITRA is one pixel channel of a monolithic tracker chip on SKY130. A deep n-well collecting diode feeds a shaperless charge-sensitive preamplifier with Krummenacher feedback, which discharges its feedback capacitor at constant current and holds the baseline against sensor leakage. A continuous-time discriminator compares the preamplifier output with a global threshold, and a 5-bit current-steering DAC at the discriminator trims each channel's threshold. A test-charge injection circuit and a hit latch let a shared controller search every channel's trim code. The main figure is the threshold dispersion after trim, at a 2000-electron threshold, against the noise floor.
+DUITRA is one pixel channel of a monolithic tracker chip on SKY130. A deep n-well collecting diode feeds a shaperless charge-sensitive preamplifier with Krummenacher feedback, which discharges its feedback capacitor at constant current and holds the baseline against sensor leakage. A continuous-time discriminator compares the preamplifier output with a global threshold, and a 5-bit current-steering DAC at the discriminator trims each channel's threshold. A test-charge injection circuit and a hit latch let a shared controller, `trim_search` in SystemVerilog, search every channel's trim code, and a continuous Verilog-A model of the preamplifier and discriminator carries the records that are too long for CI. The main figure is the threshold dispersion after trim, at a 2000-electron threshold, against the noise floor.
 
 ```
  sensor (bench)        injection <- inj, vinj_hi, vinj_lo
  300 fF, 100 pA            | Cinj
       |                    v
  in --+------+--> [ preamp ] --out--> [ discriminator ] --hit--> [ hitlatch ] --> hit_q
-             |     folded cascode,        ^        ^                   ^ clear
-             |     NMOS follower        vth    trim_p, trim_n
-             +<--- CF and Krummenacher     [ trimdac ] <-- code4..code0
-                   feedback (fb = out)
- iref --> [ bias ] --> gate voltages for every block
+             |     folded cascode,        ^        ^                   ^ clear      |
+             |     NMOS follower        vth    trim_p, trim_n          |            |
+             +<--- CF and Krummenacher     [ trimdac ] <-- code4..code0            |
+                   feedback (fb = out)                      ^          |            |
+ iref --> [ bias ] --> gate voltages for every block        [ trim_search ] <-------+
+                                         start, repeats, test_inj, read_clear, clk, rst_n
 ```
-
-Every block is a hand-written SPICE subcircuit on the kit's devices (nfet_01v8, nfet_01v8_lvt, pfet_01v8, cap_mim_m3_1 and, at the discriminator output, the kit's sky130_fd_sc_hd__inv_1). The preamp, the discriminator and the trim DAC are drawn by short gdstk scripts in `layout/`, and the channel is simulated with those three blocks extracted. The design, the operating point, the sizing and the layouts are described in [doc/datasheet.md](doc/datasheet.md).
+Every block is a hand-written SPICE subcircuit on the kit's devices (nfet_01v8, nfet_01v8_lvt, pfet_01v8, cap_mim_m3_1 and, at the discriminator output, the kit's sky130_fd_sc_hd__inv_1). The preamp, the discriminator and the trim DAC are drawn by short gdstk scripts in `layout/`, and the channel is simulated with those three blocks extracted. The controller is synthesisable SystemVerilog (`rtl/`) on sky130_fd_sc_hd at 50 MHz, placed and routed by the kit's stock OpenROAD flow (`flow/`), and the channel bench runs it through ngspice's d_cosim against the transistor channel. The design, the operating point, the sizing, the controller's timing and the layouts are described in [doc/datasheet.md](doc/datasheet.md), the model in [doc/model.md](doc/model.md) and the controller's verification and flow in [doc/controller.md](doc/controller.md).
 
 ## Results
 
@@ -55,13 +55,15 @@ Made by `.ci/run` (`make check`, `signoff run signoff/duitra.toml`) on a clean c
 
 <!-- results end -->
 
-Every binding row of the specification that the transistor netlists can be judged on is met at the four corners, with the preamp, the discriminator and the trim DAC extracted. The own rows hold too: `search_errors` (every searched code rechecked through Cinj) and the open-loop gain above, the drain margins of `signoff/opmargin.toml` (71 mV at worst, schematic) and the drawn blocks' own rows in `signoff/preamp.toml`, `signoff/discriminator.toml` and `signoff/trimdac.toml`, which also hold their DRC and LVS. The noise stretch row (80 e-) is missed, as the design review expected, and the 102 e- aimed for at fs_hot is not reached (116 e- extracted). The trimmed dispersion (38.8 e- at fs_hot) and the trim coverage are close to their limits, because the drawn trim DAC's capacitance on the discriminator's first stage widens the untrimmed spread (see the datasheet's limitations). The rows of the Verilog-A model, the controller's bench and its flow are not measured yet. Those rows, the parts that are not built yet (model, controller RTL and flow, and the planted faults that come with them) and the discriminator delay missed at three crossings are listed with their reasons in `signoff/pending`, which `make check` prints at its end.
+Every locked row is met at the four corners with the preamp, the discriminator and the trim DAC extracted, and so are the model's, the controller's and the flow's rows. The own rows hold too: `search_errors` (every searched code rechecked through Cinj), the open-loop gain, the model's return after 4 fC (which catches the planted Krummenacher slip), the drain margins of `signoff/opmargin.toml` (71 mV at worst, schematic) and the drawn blocks' own rows in `signoff/preamp.toml`, `signoff/discriminator.toml` and `signoff/trimdac.toml`, which also hold their DRC and LVS. The four planted faults (injection enable swap, missing via in the discriminator, Krummenacher diode length, controller majority on a tie) are each caught. The noise stretch row (80 e-) is missed, as the design review expected. Three aims of the design review are not reached and are recorded with their attempts in the datasheet's limitations: the ENC at fs_hot is 111.4 e- against 110 e-, and the trimmed dispersion at fs_hot is 35.5 e- on these seeds and 34.0 e- on a draw that CI does not use, against 32 e-. `signoff/pending` is empty.
 
 ![Thresholds before and after trim, and the searched codes, at each corner](doc/plots/dispersion.png)
 
 The histograms are made by `make report` (`measure/dispersion.py`) from the `values.csv` of the same run. The global tune runs on the mismatch-free channel, so the untrimmed thresholds centre on 2000 e- and the searched codes on mid scale.
 
-In the same run one trim run (one mismatch sample: the global tune and 35 decision slots of 10 us in one transient, with three blocks extracted) took 18.6 to 26.0 s with eight runs side by side (median 20.8 s), and the whole of `.ci/run` took 6 min 46 s on this 8-core host, about 6 min of it in `signoff run signoff/duitra.toml`. On a 2-core machine expect about four times as long.
+The channel bench runs the controller's RTL in d_cosim against the transistor channel, then repeats its search from ngspice control code on the same channel, and both find code 16 at every corner on a channel tuned half an LSB under 2000 e-. The trim bench's 120 mismatch samples use the control-code search, which follows the controller's slot timing exactly, because each sample's global tune needs a reset and Icarus can run only once in an ngspice process.
+
+In the same run one trim run (one mismatch sample: the global tune and 25 decision slots of 10 us in one transient, with three blocks extracted) took 17.6 to 28.7 s with eight runs side by side (median 19.9 s), and `make check` took 9 min 46 s on this 8-core host. On a 2-core machine expect about four times as long.
 
 ## Sign-off
 
@@ -75,9 +77,14 @@ The project is judged by `signoff`, a required tool that must be on your `PATH` 
 | `make layout` | draws the preamp, the discriminator and the trim DAC into `build/gds/` |
 | `make report` | writes the dispersion histograms and table and the pulse response plot into `build/report/` from the last sign-off run |
 | `make crossings` | runs the channel benches and the blocks' own benches at the crossings of `crossings/crossings.toml` and writes `doc/crossings.md`; not part of CI |
+| `make model` | compiles the Verilog-A model with OpenVAF into `build/model/duitra.osdi` (part of `make`) |
+| `make cosim` | compiles the controller for ngspice's d_cosim into `build/cosim/trim_search` (part of `make`) |
+| `make model-records` | runs the model's linearity, overload, S-curve and noisy trim-search records from the last sign-off run and rewrites them in `doc/model.md`; not part of CI |
+| `make noise-record` | runs the noise bench at fs_hot on the schematic and plots the spectrum and the device shares into `doc/plots/noise_fs_hot.png`; not part of CI |
+| `make logic`, `make flow` | run the controller's RTL benches, and its OpenROAD flow into `build/flow/` |
 | `signoff sim signoff/duitra.toml BENCH --corner tt` | runs one bench at one corner while you work |
 
-`.ci/run` installs the Python packages it uses (pytest, numpy, matplotlib, gdstk) and calls `make check`. The layout pictures need KLayout's Python module, which `make` does not call.
+`.ci/run` checks for the tools it cannot install (ngspice, signoff, OpenVAF, Icarus Verilog, Yosys, OpenROAD and the OpenROAD flow scripts in `$FLOW_HOME`), installs the Python packages it uses (pytest, numpy, matplotlib, gdstk) and calls `make check`. The layout pictures need KLayout's Python module, which `make` does not call.
 
 ## Repository
 
@@ -85,10 +92,13 @@ The project is judged by `signoff`, a required tool that must be on your `PATH` 
 |---|---|
 | cells | one subcircuit a file: bias, preamp, discriminator, trimdac, injection, hitlatch, plus `channel.spice` that wires them and `wires.spice` with the estimated wire loads between blocks |
 | layout | the gdstk scripts of the preamp, the discriminator and the trim DAC, and `devices.py`, which draws one MOS device, a MIM capacitor, taps and vias |
+| model | `duitra.va`, the Verilog-A model of the preamplifier and the discriminator |
+| rtl | `trim_search.sv`, the trim-search controller, and its d_cosim wrapper |
+| flow | the OpenROAD flow configuration, constraints and script of the controller |
 | crossings | the configuration of the crossing runs |
-| benches | one ngspice deck a bench, and `benches/include` with the common bench frame, the global threshold tune, the slot-based bisection, the trim search and its check |
+| benches | one ngspice deck a bench, `benches/include` with the common bench frame, the global threshold tune, the slot-based bisection, the trim search and its check, the model's decks, the controller's SystemVerilog benches in `benches/logic` and the flow's report reader |
 | sizing | `tables.py`, the gm/ID and delay tables |
-| measure | ENC, sensitivity, dispersion report, pulse plot, crossing record and README table scripts |
+| measure | ENC, sensitivity, dispersion report, pulse and noise plots, crossing record, README table, and the model bench, its fits and its records |
 | tests | tests of the measurement scripts, with their inputs in `tests/cases`, and the planted faults in `tests/faults` |
 | signoff | the locked limits, the channel's configuration, the drawn blocks' and the drain margins' configurations, and the pending list |
-| doc | datasheet, design review table, crossing record, design notes and plots |
+| doc | datasheet, controller and model pages, design review table, crossing record, design notes and plots |

@@ -56,7 +56,7 @@ Charge is given in electrons and is positive for collected electrons. The sensor
 
 ## Normal operation
 
-At rest the Krummenacher loop holds `out` about 40 mV above vref, near 0.60 V. The mirror returns a third of its diode current, so the pair settles with three quarters of its 1.5 nA tail in the device on `out` and a quarter in the device on `in`, and the leakage moves that split a little. A charge Q raises `out` by about Q/CF with a peaking time of about 300 to 350 ns. The device on `in` then turns off and the mirror output, a third of the tail, pulls `out` back at about 0.04 V/us with the leakage. The return undershoots the baseline by UNDERSHOOT_2000 mV after 2000 e- and by UNDERSHOOT_10FC mV after 10 fC. The figure shows `out` at the four corners.
+At rest the Krummenacher loop holds `out` about 40 mV above vref, near 0.60 V. The mirror returns a third of its diode current, so the pair settles with three quarters of its 1.5 nA tail in the device on `out` and a quarter in the device on `in`, and the leakage moves that split a little. A charge Q raises `out` by about Q/CF with a peaking time of about 300 to 350 ns. The device on `in` then turns off and the mirror output, a third of the tail, pulls `out` back at about 0.04 V/us with the leakage. The return undershoots the baseline by 2.5 to 5.8 mV after 2000 e- and by 5.5 to 10.3 mV after 10 fC, and settles within about 7 us of a charge that is given back. The figure shows `out` at the four corners.
 
 ![Pulse response at the four corners](plots/pulse_response.png)
 
@@ -191,63 +191,97 @@ The hit latch is a set-reset latch of two NOR gates of minimum devices with thei
 
 ## Results by corner
 
-These figures come from `signoff run signoff/duitra.toml` on this machine with the preamp, discriminator and trim DAC extracted, for the circuits of the commit that the README's table names, and `.ci/run` on a clean clone reproduces them. The dispersion rows are sigmas of 30 fixed-seed mismatch samples, the others are nominal. The drain margins come from `signoff run signoff/opmargin.toml`, which keeps every block a schematic because extraction renumbers the devices.
+These figures come from `signoff run signoff/duitra.toml` by `make check` on this machine for the circuits of the commit that the README's table names, and `.ci/run` on a clean clone reproduces them. The Source column says what was simulated: extracted means the preamp, the discriminator and the trim DAC from their extracted layouts with the bias, injection and hit latch as schematics (signoff's status column calls such a mix the schematic), schematic means every block from its schematic, model means the Verilog-A model with parameters from the extracted blocks at that corner, RTL means the controller's SystemVerilog in Icarus, and routed means the controller after the OpenROAD flow. The dispersion rows are sigmas of 30 fixed-seed mismatch samples, the others are nominal.
 
-| Figure | tt | ss_cold | ff_hot | fs_hot | Limit |
-|---|---|---|---|---|---|
-| ENC at 300 fF (e-) | 103.5 | 102.9 | 106.8 | 116.2 | 120 |
-| Charge sensitivity (mV/fC) | 113.4 | 90.7 | 138.9 | 89.0 | 60 to 160 |
-| Peaking time at 0.75 fC (ns) | 157 | 177 | 160 | 193 | |
-| Dispersion after trim (e-) | 25.9 | 33.7 | 23.5 | 38.8 | 40 |
-| Dispersion before trim (e-) | 281 | 339 | 238 | 367 | |
-| Untrimmed offset over half range, mean minus and plus three sigma | -0.59 to 0.55 | -0.66 to 0.60 | -0.55 to 0.52 | -0.69 to 0.61 | -1 to 1 |
-| Search errors in 30 samples | 0 | 0 | 0 | 0 | 0 |
-| Fire delay at 1 fC (ns) | 105 | 104 | 111 | 121 | 400 |
-| Return after 4 fC, 100 pA (us) | 6.58 | 6.79 | 6.39 | 7.10 | 20 |
-| Undershoot after 2000 e- (mV) | 3.7 | 3.3 | 4.8 | 2.2 | |
-| Undershoot after 10 fC (mV) | 6.6 | 6.5 | 8.1 | 4.8 | |
-| Loop phase margin (deg) | 71.1 at 4.07 MHz | 69.4 at 4.53 MHz | 73.0 at 3.50 MHz | 70.8 at 4.01 MHz | 45 |
-| Open-loop gain (dB) | 82.9 | 78.5 | 84.2 | 75.1 | 70 |
-| Start-up to 10 mV (us) | 234 | 292 | 167 | 257 | 1000 |
-| Smallest drain margin (mV, schematic) | 84 | 71 | 94 | 105 | 50 |
-| Channel power (uW) | 29.0 | | | | 36 |
-| Wrong hit decisions, test charges | 0 | | | | 0 |
-| Wrong decisions, search and hit train | 0 | 0 | 0 | 0 | 0 |
+| Figure | Source | tt | ss_cold | ff_hot | fs_hot | Limit |
+|---|---|---|---|---|---|---|
+| ENC at 300 fF (e-) | extracted | 99.3 | 99.2 | 102.8 | 111.4 | 120 |
+| Charge sensitivity (mV/fC) | extracted | 109.2 | 89.4 | 132.8 | 87.0 | 60 to 160 |
+| Peaking time at 0.75 fC (ns) | extracted | 318 | 300 | 350 | 326 | |
+| Dispersion after trim (e-) | extracted | 25.5 | 28.0 | 24.1 | 35.5 | 40 |
+| Dispersion before trim (e-) | extracted | 284 | 342 | 246 | 370 | |
+| Untrimmed offset over half range, mean minus and plus three sigma | extracted | -0.60 to 0.57 | -0.60 to 0.61 | -0.58 to 0.57 | -0.63 to 0.60 | -1 to 1 |
+| Search errors in 30 samples | extracted | 0 | 0 | 0 | 0 | 0 |
+| Fire delay at 1 fC (ns) | extracted | 135 | 137 | 139 | 145 | 400 |
+| Return after 4 fC, 100 pA (us) | extracted | 6.59 | 6.79 | 6.40 | 7.11 | 20 |
+| Undershoot after 2000 e- (mV) | extracted | 4.3 | 3.7 | 5.8 | 2.5 | |
+| Undershoot after 10 fC (mV) | extracted | 8.0 | 7.5 | 10.3 | 5.5 | |
+| Loop phase margin (deg) | extracted | 81.4 at 1.77 MHz | 81.0 at 2.00 MHz | 81.9 at 1.49 MHz | 81.8 at 1.77 MHz | 45 |
+| Open-loop gain (dB) | extracted | 82.9 | 78.5 | 84.2 | 75.1 | 70 |
+| Start-up to 10 mV (us) | extracted | 234 | 294 | 168 | 259 | 1000 |
+| Smallest drain margin (mV) | schematic | 84 | 71 | 94 | 105 | 50 |
+| Channel power (uW) | extracted | 29.8 | | | | 36 |
+| Wrong hit decisions, test charges | extracted | 0 | | | | 0 |
+| Wrong decisions, controller search, hit train and comparison search | extracted with RTL | 0 | 0 | 0 | 0 | 0 |
+| Model sensitivity against the transistors (%) | model | 0.92 | 0.80 | 2.36 | 2.37 | 5 |
+| Model return after 4 fC (us) | model | 7.25 | 7.72 | 7.74 | 8.57 | 20 (judged at fs_hot) |
+| Controller bench failures | RTL | 0 | | | | 0 |
+| Unknown controller outputs after reset | RTL | 0 | | | | 0 |
+| Worst setup slack, slow and fast Liberty, 5% derate (ns) | routed | 10.14 | | | | at least 0 |
+| Worst hold slack, slow and fast Liberty, 5% derate (ns) | routed | 0.194 | | | | at least 0 |
+| Routing DRC and antenna violations | routed | 0 | | | | 0 |
 
-The smallest drain margin is always the folding source XM2, whose 38 long fingers need 0.28 V of saturation voltage. The Krummenacher tail stack keeps 89 mV over the top device's saturation voltage at ss_cold, and the Krummenacher device on `in` keeps 158 mV at ff_hot. The ENC is the `.noise` output at `trim_n` with the discriminator pair balanced at the baseline, integrated from 1 kHz to 1 GHz, over the peak response of the same node to 20 e-. Leakage shot noise of 100 pA is included at every corner.
+The smallest drain margin is always the folding source XM2, whose 38 long fingers need 0.28 V of saturation voltage. It comes from `signoff run signoff/opmargin.toml`, which keeps every block a schematic because extraction renumbers the devices. The ENC is the `.noise` output between `trim_p` and `trim_n` with the discriminator pair balanced at the baseline, integrated from 1 kHz to 1 GHz, over the peak response of the same difference to 20 e-. Leakage shot noise of 100 pA is included at every corner. The controller's rows are the same at every corner, because its bench simulates no process and its flow times the slow and fast Liberty in one run.
+
+### Threshold dispersion
 
 ![Thresholds before and after trim, and the searched codes, at each corner](plots/dispersion.png)
 
-The histograms are made by `make report` (`measure/dispersion.py`) from the same run. The untrimmed thresholds centre on 2000 e- (means of 1955 to 1976 e-), and the searched codes on mid scale (10 to 24). Sample 12 is the low outlier at every corner (2.6 to 2.7 sigma): its baseline sits 13 mV above the mismatch-free channel's at tt, from the Krummenacher pair and mirror, and the search trims it to codes 23 and 24 like any other sample.
+The histograms are made by `make report` (`measure/dispersion.py`) from the same run. The untrimmed thresholds centre on 2000 e- (means of 1972 to 2008 e-), and the searched codes on mid scale (10 to 25). The half range, from the thresholds at codes 0 and 31, is about 1230 e- at tt, 1660 e- at ss_cold, 1100 e- at ff_hot and 1800 e- at fs_hot, so the LSB is 70 to 116 e-. Where a sample's threshold at code 0 lies under about 100 e-, the channel fires at rest there, and its half range is taken from codes 16 and 31 alone. Sample 12 is the low outlier at every corner (3.1 to 3.2 sigma): an operating point of its deck at fs_hot puts its baseline 13.7 mV above the mean of the 30 samples' baselines, from the Krummenacher pair and mirror, and the search trims it to code 25 like any other sample.
+
+The same bench on a draw that CI does not use (`signoff sim signoff/duitra.toml trim --samples 30 --seed 101`, extracted) gave:
+
+| Figure | tt | ss_cold | ff_hot | fs_hot |
+|---|---|---|---|---|
+| Dispersion after trim (e-) | 27.6 | 31.8 | 23.7 | 34.0 |
+| Dispersion before trim (e-) | 376 | 445 | 317 | 486 |
+| Untrimmed offset over half range | -0.80 to 0.74 | -0.78 to 0.77 | -0.77 to 0.72 | -0.83 to 0.77 |
+| Search errors in 30 samples | 0 | 0 | 0 | 0 |
+
+### Drawn blocks
 
 The own rows of the drawn blocks, from `signoff run` on their configurations with the extracted layouts, are below. The discriminator's delay is taken for inp stepping 50 mV past vth with the trim DAC at mid code (see the notes).
 
 | Row | tt | ss_cold | ff_hot | fs_hot | Limit |
 |---|---|---|---|---|---|
 | Preamp open-loop gain, preamp alone (dB) | 82.9 | 78.5 | 84.2 | 75.1 | at least 70 |
-| Discriminator delay at 50 mV overdrive (ns) | 77.7 | 73.6 | 86.1 | 86.5 | at most 100 |
+| Discriminator delay at 50 mV overdrive (ns) | 83.6 | 86.1 | 84.2 | 90.1 | at most 100 |
 | Trim DAC smallest step (LSB) | 0.987 | 0.988 | 0.986 | 0.987 | at least 0.5 |
 
-The crossings of the specification's ranges beyond these four corners are in `doc/crossings.md`. Every channel row holds there. The discriminator's own delay row misses at three of them (up to 126 ns at fs, 1.9 V and 70 C), which `signoff/pending` lists.
+The crossings of the specification's ranges beyond these four corners are in `doc/crossings.md` (`make crossings`, extracted). Every figure holds there, and the discriminator's own delay is 82 to 92 ns.
 
-## Noise by device
+## Noise
 
-The noise bench prints each device's share of the ENC from ngspice's integrated noise of that device at `trim_n`. With the layouts extracted the devices are renumbered, so this table is from the schematic at fs_hot (`signoff sim signoff/duitra.toml noise --corner fs_hot --schematic`, 109.4 e- against 116.0 e- extracted):
+The noise bench prints each device's share of the ENC from ngspice's integrated noise of that device between `trim_p` and `trim_n`. With the layouts extracted the devices are renumbered, so the spectrum and the shares below are from the schematic at fs_hot (`make noise-record`, which runs `signoff sim signoff/duitra.toml noise --corner fs_hot --schematic`, 107.8 e- against 111.4 e- extracted).
+
+![Noise density at the first stage and the largest device shares at fs_hot, schematic](plots/noise_fs_hot.png)
 
 | Device | Share (e-) |
 |---|---|
-| Krummenacher device on `in` (XMK2) | 61.5 |
-| Krummenacher device on `out` (XMK1) | 41.2 |
-| Input device (XM1) | 37.2 |
-| Krummenacher mirror output, lower unit (XMP2) | 32.5 |
-| Krummenacher tail, top device (XMT1) | 25.4 |
-| Krummenacher mirror output, upper units (XMP3, XMP4) | 22.3 each |
-| Folding source (XM2) | 17.0 |
-| Bias reference mirror (bias XN1) | 16.6 |
-| Krummenacher mirror diode (XMP1) | 16.3 |
-| Quadrature sum of all 252 devices | 106.2 |
+| Krummenacher device on `in` (XMK2) | 57.6 |
+| Input device (XM1) | 45.3 |
+| Krummenacher device on `out` (XMK1) | 37.6 |
+| Krummenacher mirror output, lower unit (XMP2) | 31.5 |
+| Krummenacher tail, top device (XMT1) | 24.5 |
+| Folding source (XM2) | 20.8 |
+| Krummenacher mirror output, upper units (XMP3, XMP4) | 20.4 and 20.0 |
+| Bias reference mirror (bias XN1) | 14.9 |
+| Krummenacher mirror diode (XMP1) | 14.3 |
+| Quadrature sum of all 253 devices | 105.0 |
 
-The Krummenacher network gives about 90 e- of the 109 e-, as expected for a shaperless front end: its noise integrates down to the network's own pole, whatever its current. The one-to-three mirror keeps only a quarter of the tail in the device on `in`, and with the 1.5 nA tail it took 14 e- off the first design at this corner on the schematic. Extraction adds about 6% through the capacitance of the trim DAC and its wiring on `trim_n`, which slows the first stage of the discriminator and lowers the signal there more than the noise.
+The Krummenacher network gives about 85 e- of the 108 e-, as expected for a shaperless front end: its noise integrates down to the network's own pole, whatever its current. The input device's share is set by the preamp's bandwidth (the compensation capacitor) and the first stage's differential filter, which together trade the white noise against the fire delay (see the notes). Extraction adds about 3%, mostly through the preamp's own wiring capacitance.
+
+## Model
+
+The Verilog-A model (`model/duitra.va`, compiled by `make model`) is described with its parameters, its bench and its records in [model.md](model.md). Its parameters come from block simulations of the extracted blocks at each corner, and its charge sensitivity agrees with the transistors' within 0.8 to 2.4%. The records below are from `make model-records`, which runs the model from the sign-off run's model bench folders and takes each sample's untrimmed threshold and trim step from the same run's values.
+
+![Model linearity](plots/model_linearity.png)
+
+![Model return after overloads](plots/model_overload.png)
+
+![Model threshold S-curves with seeded noise](plots/model_scurves.png)
+
+![Model trim search with 1, 4 and 32 injections per bit](plots/model_trim_search.png)
 
 ## Layout
 
@@ -256,7 +290,7 @@ The three drawn blocks are written by `make layout` (`layout/preamp.py`, `layout
 | Block | Area (um2) | Matching |
 |---|---|---|
 | preamp | 2789 | Krummenacher pair common-centroid with dummies, input device and folding source arrayed with dummies, mirror units in a row with dummies, follower in an isolated p-well |
-| discriminator | 1135 | input pair and mirror A B B A with dummies, kit inverter placed from the kit's GDS |
+| discriminator | 1340 | input pair A B B A with dummies under the 10 x 10 um filter MIM, the four pfet 5/4 devices in one common-centroid row with dummies, the nfet mirror A B B A with dummies, kit inverter placed from the kit's GDS |
 | trimdac | 13918 | 31 units in a common-centroid array with a ring of dummies, MSB units spread, a switch pair at every unit |
 
 ![preamp layout](plots/preamp_layout.png)
@@ -269,7 +303,9 @@ The pictures are made by each script's `--png` option through KLayout's Python m
 
 ## Limitations
 
-The ENC at fs_hot is 116.2 e- on the extracted layout, 3% inside the 120 e- row, and the 102 e- aimed for is not reached: the Krummenacher floor at the largest CF leaves little room, and the mirror size that would lower it further costs baseline spread. The trimmed dispersion at fs_hot is 38.8 e- on the sign-off seeds (32.5 e- on another draw of 30 samples), with the trim coverage at -0.69 to 0.61 (-0.90 to 0.83 on that draw). Both are set by the untrimmed spread against the five bits, and the drawn trim DAC adds to that spread because its capacitance on `trim_n` slows a first stage that idles near its tail voltage (see the notes). A first stage that does not idle in saturation would cure it and is not built yet. The return undershoots the baseline by 2 to 5 mV after 2000 e- for about 4 us, so a hit in that time sees its threshold raised by up to about 220 e- (4.8 mV at ff_hot). The recheck of the searched code fires 2010 e- at the code and 1990 e- at the next one up, because a threshold within a few electrons of 2000 e- is decided either way by the slots before it (see the notes). A charge just over threshold decides late: the discriminator's own delay is about 70 to 90 ns at 50 mV of overdrive and 170 to 210 ns at 10 mV. The bias block holds about 2100 um2 of MIM filter capacitance and is not drawn, and neither are the injection circuit and the hit latch.
+Three aims of the design review are not reached, and each has three recorded attempts in the notes. The ENC at fs_hot is 111.4 e- on the extracted layout against the 110 e- aimed for (the row is 120 e-): the discriminator's filter capacitor, the Krummenacher pair's size and the preamp's compensation capacitor were each swept, and the best trade with the 100 ns delay row and the 400 ns fire row is the one built (notes `discriminator-first-stage-slew`, `preamp-krummenacher-pair-size`, `preamp-compensation-noise`). The trimmed dispersion at fs_hot is 35.5 e- on the sign-off seeds and 34.0 e- on the draw of `--seed 101`, against the 32 e- aimed for (the row is 40 e-). It is set by the untrimmed spread of 370 to 486 e- at fs_hot, mostly the Krummenacher baseline, against the five bits: narrower DAC units gave 29.8 e- but a coverage of -1.01 on the other draw, and a larger Krummenacher pair cut the spread but changed the pulse response and raised the ENC (notes `trimdac-unit-width`, `preamp-krummenacher-pair-size`). The trim coverage is -0.63 to 0.60 on the sign-off seeds and -0.83 to 0.77 on the other draw, inside the 0.7 aimed for on the sign-off seeds and inside -1 to 1 on the other draw.
+
+The return undershoots the baseline by 2.5 to 5.8 mV after 2000 e- for about 4 us, so a hit in that time sees its threshold raised by up to about 270 e- (5.8 mV at ff_hot). The recheck of the searched code fires 2010 e- at the code and 1990 e- at the next one up, because a threshold within a few electrons of 2000 e- is decided either way by the slots before it (see the notes). A charge just over threshold decides late: the discriminator's own delay is 84 to 90 ns at 50 mV of overdrive and 168 to 182 ns at 10 mV. One injection per bit is what the transistor benches use, because ngspice's devices make no noise in a transient; on silicon the model's records show that noise near 100 e- needs about 32 injections per bit to keep the trimmed dispersion near its noiseless value. The bias block holds about 2100 um2 of MIM filter capacitance and is not drawn, and neither are the injection circuit and the hit latch. The controller is placed and routed but not checked by LVS, because the flow's `make lvs` does not run as installed.
 
 ## Design notes
 

@@ -58,36 +58,36 @@ At each corner `python3 -m measure.model_bench` runs the three block decks above
 | threshold_mid_e | the model's threshold at mid code after its own global tune |
 | model_delay_ns, model_delay_10mv_ns | the model's delays for the two steps, beside the transistors' discriminator_delay_ns and discriminator_delay_10mv_ns |
 
-The table below is from `signoff sim signoff/duitra.toml model --corner CORNER` on the working tree of 2026-12-22 03:26 UTC, with the reworked discriminator first stage. The preamp, the discriminator and the trim DAC are extracted from their layouts, and the bias, injection and hit latch are schematics. Each corner ran on one core in 42 to 50 s, with other simulations sharing the host.
+The table below is from the model bench's runs in `signoff run signoff/duitra.toml` (`make check`, the run that the README's table names). The preamp, the discriminator and the trim DAC are extracted from their layouts, and the bias, injection and hit latch are schematics. Each corner takes about 50 s of one core.
 
 | Figure | tt | ss_cold | ff_hot | fs_hot |
 |---|---|---|---|---|
-| Transistor sensitivity (mV/fC) | 112.8 | 91.55 | 138.1 | 89.33 |
-| Model sensitivity (mV/fC) | 113.3 | 91.92 | 140.1 | 91.10 |
-| Sensitivity error (%) | 0.47 | 0.40 | 1.41 | 1.98 |
-| Model peaking time (ns) | 190.5 | 183.5 | 208.7 | 200.3 |
-| Transistor peaking time (ns) | 142.2 | 114.2 | 166.9 | 134.2 |
+| Transistor sensitivity (mV/fC) | 109.2 | 89.4 | 132.8 | 87.0 |
+| Model sensitivity (mV/fC) | 110.2 | 90.1 | 135.9 | 89.0 |
+| Sensitivity error (%) | 0.92 | 0.80 | 2.36 | 2.37 |
+| Model peaking time (ns) | 338 | 329 | 368 | 360 |
+| Transistor peaking time (ns) | 318 | 300 | 350 | 326 |
 | Model return slope (V/us) | 0.072 | 0.055 | 0.083 | 0.049 |
-| Model return after 4 fC (us) | 7.21 | 7.65 | 7.67 | 8.51 |
-| Model threshold at mid code (e-) | 1994 | 2006 | 2006 | 2006 |
-| a0 (V/V) | 14270 | 8834 | 16530 | 6177 |
-| f_pole (kHz) | 14.0 | 20.7 | 12.8 | 26.1 |
-| cf (fF) | 8.62 | 10.69 | 6.93 | 10.73 |
-| c_in (fF) | 107.4 | 105.6 | 108.6 | 107.0 |
-| i_k (nA) | 0.720 | 0.688 | 0.674 | 0.630 |
-| n | 1.31 | 1.27 | 1.19 | 1.06 |
-| f_mirror (kHz) | 397 | 295 | 458 | 342 |
+| Model return after 4 fC (us) | 7.25 | 7.72 | 7.74 | 8.57 |
+| Model threshold at mid code (e-) | 1981 | 1994 | 2006 | 2006 |
+| a0 (V/V) | 14275 | 8834 | 16528 | 6177 |
+| f_pole (kHz) | 6.1 | 9.0 | 5.5 | 11.4 |
+| cf (fF) | 8.56 | 10.63 | 6.83 | 10.67 |
+| c_in (fF) | 107.7 | 105.8 | 109.0 | 107.3 |
+| i_k (nA) | 0.717 | 0.683 | 0.669 | 0.627 |
+| n | 1.33 | 1.28 | 1.22 | 1.07 |
+| f_mirror (kHz) | 398 | 297 | 462 | 344 |
 | v_ceiling (mV) | 508 | 389 | 627 | 384 |
-| g (V/V) | 10470 | 13110 | 6481 | 9604 |
-| Discriminator f_pole (MHz) | 1.21 | 1.15 | 1.21 | 1.10 |
-| v_os (mV) | 0.48 | 0.62 | 0.37 | 0.37 |
-| k_trim (mV/code) | 1.30 | 1.24 | 1.38 | 1.29 |
+| g (V/V) | 10187 | 12746 | 6303 | 9325 |
+| Discriminator f_pole (MHz) | 1.23 | 1.18 | 1.24 | 1.12 |
+| v_os (mV) | 0.62 | 0.75 | 0.50 | 0.51 |
+| k_trim (mV/code) | 1.59 | 1.51 | 1.69 | 1.59 |
 
-The model's own figures differ from the transistors' where its structure is simpler. Its peaking time is 40 to 70 ns longer, because one amplifier pole, matched where cf is read, stands for the preamp's whole rise. Its return after 4 fC is 10 to 20% longer than the recovery bench's on transistors (6.38 to 7.10 us on the same tree), because after 4 fC the transistors' output peaks lower (367 mV at tt against the model's 408 mV) while both return at the same slope. Its discriminator decides 12 to 13% faster on 50 mV and 14 to 15% slower on 10 mV of overdrive than the reworked first stage, which no single pole ahead of the decision fits better.
+The model's own figures differ from the transistors' where its structure is simpler. Its peaking time is 18 to 34 ns longer, because one amplifier pole, matched where cf is read, stands for the preamp's whole rise. Its return after 4 fC is 9 to 21% longer than the recovery bench's on transistors (6.40 to 7.11 us in the same run), because after 4 fC the transistors' output peaks lower while both return at the same slope. Its discriminator decides 12 to 13% faster on 50 mV and 14 to 15% slower on 10 mV of overdrive than the transistors' first stage, which no single pole ahead of the decision fits better.
 
 ## Planted fault
 
-`tests/faults/krummenacher_diode_length.patch` draws the three diode units of the Krummenacher tail chain in `cells/bias.spice` with 2 um instead of 8 um, as if copied from the reference units, which cuts the preamp's Krummenacher tail to about a quarter. The bias block is simulated from its schematic, so the slip reaches every run. The model's parameters follow it (i_k falls from between 0.63 and 0.72 nA to between 0.23 and 0.29 nA), so `model_agreement` still holds (1.1 to 3.1%), and the own row `model_return` catches it: with the patch applied to a copy of the tree, the model's return after 4 fC is 23.3, 22.2, 28.0 and 37.9 us at tt, ss_cold, ff_hot and fs_hot against 20 us, and 7.2 to 8.5 us without it.
+`tests/faults/krummenacher_diode_length.patch` draws the three diode units of the Krummenacher tail chain in `cells/bias.spice` with 2 um instead of 8 um, as if copied from the reference units, which cuts the preamp's Krummenacher tail to about a quarter. The bias block is simulated from its schematic, so the slip reaches every run. The model's parameters follow it (i_k falls from between 0.63 and 0.72 nA to between 0.23 and 0.29 nA), so `model_agreement` still holds (1.1 to 3.1%), and the own row `model_return`, judged at fs_hot where the return is slowest, catches it: with the patch applied by hand to a copy of the tree (before the compensation capacitor grew to 11 x 11 um), the model's return after 4 fC was 23.3, 22.2, 28.0 and 37.9 us at tt, ss_cold, ff_hot and fs_hot against 20 us, and 7.2 to 8.5 us without it. `signoff run signoff/duitra.toml` applies the patch itself and reports the fault caught.
 
 ## Records
 
@@ -100,41 +100,41 @@ The records that CI does not run are made by `make model-records` from the last 
 
 <!-- records begin -->
 
-Made by `make model-records` from `signoff sim` of the model bench at each corner and of the trim and noise benches with 6 mismatch samples a corner, on the working tree of 2026-12-22 03:26 UTC (preamp, discriminator and trim DAC extracted). Figures are the model's unless a column names the transistors.
+Made by `make model-records` from the sign-off run that the README's table names (preamp, discriminator and trim DAC extracted). Figures are the model's unless a column names the transistors.
 
 | Corner | Sensitivity 0.25-0.75 fC (mV/fC) | Within 1% of that line up to (fC) | Largest peak (mV) |
 |---|---|---|---|
-| tt | 113.3 | 3 | 468 |
-| ss_cold | 91.9 | 3 | 362 |
-| ff_hot | 140.1 | 2 | 574 |
-| fs_hot | 91.1 | 3 | 356 |
+| tt | 110.2 | 1 | 468 |
+| ss_cold | 90.1 | 1.5 | 361 |
+| ff_hot | 135.9 | 1 | 573 |
+| fs_hot | 89.0 | 1.5 | 355 |
 
 | Corner | Return after 1 fC (us) | Return after 2 fC (us) | Return after 4 fC (us) | Return after 6 fC (us) | Return after 10 fC (us) |
 |---|---|---|---|---|---|
-| tt | 2.4 | 4.0 | 7.2 | 10.4 | 16.9 |
-| ss_cold | 2.6 | 4.2 | 7.6 | 11.0 | 17.9 |
-| ff_hot | 2.5 | 4.2 | 7.7 | 11.1 | 18.1 |
-| fs_hot | 2.9 | 4.8 | 8.5 | 12.3 | 19.8 |
+| tt | 2.5 | 4.0 | 7.3 | 10.5 | 17.0 |
+| ss_cold | 2.6 | 4.3 | 7.7 | 11.1 | 18.0 |
+| ff_hot | 2.5 | 4.2 | 7.7 | 11.3 | 18.3 |
+| fs_hot | 2.9 | 4.8 | 8.6 | 12.4 | 20.0 |
 
 | Corner | Transistor ENC (e-) | Noise current (nA rms per 10 ns) | S-curve threshold (e-) | S-curve sigma (e-) |
 |---|---|---|---|---|
-| tt | 103.4 | 0.191 | 1972 | 72.9 |
-| ss_cold | 102.9 | 0.176 | 1975 | 72.0 |
-| ff_hot | 106.6 | 0.206 | 1971 | 74.8 |
-| fs_hot | 116.0 | 0.192 | 1983 | 77.4 |
+| tt | 99.3 | 0.179 | 1964 | 76.4 |
+| ss_cold | 99.2 | 0.167 | 1970 | 65.8 |
+| ff_hot | 102.8 | 0.192 | 1982 | 68.5 |
+| fs_hot | 111.4 | 0.182 | 1990 | 95.9 |
 
 Each noisy search is repeated with 50 seeds for every sample.
 
 | Corner | Samples | Transistors, trimmed sigma (e-) | Model without noise (e-) | 1 per bit (e-) | 4 per bit (e-) | 32 per bit (e-) | Noise adds, 1 per bit (e-) | Noise adds, 4 per bit (e-) | Noise adds, 32 per bit (e-) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 6 | 24.6 | 15.7 | 70.7 | 47.2 | 20.8 | 68.9 | 44.4 | 13.6 |
-| ss_cold | 6 | 10.5 | 10.6 | 70.6 | 51.8 | 15.5 | 69.8 | 50.7 | 11.4 |
-| ff_hot | 6 | 14.6 | 24.3 | 68.3 | 43.2 | 30.3 | 63.8 | 35.8 | 18.0 |
-| fs_hot | 6 | 29.3 | 30.1 | 76.3 | 49.6 | 31.0 | 70.2 | 39.5 | 7.3 |
+| tt | 30 | 25.5 | 25.5 | 72.3 | 49.3 | 31.1 | 67.6 | 42.2 | 17.7 |
+| ss_cold | 30 | 28.0 | 28.1 | 68.0 | 50.0 | 31.4 | 62.0 | 41.4 | 13.9 |
+| ff_hot | 30 | 24.1 | 24.2 | 65.6 | 44.5 | 28.5 | 60.9 | 37.3 | 15.0 |
+| fs_hot | 30 | 35.5 | 36.7 | 91.6 | 62.0 | 41.8 | 83.9 | 50.0 | 19.9 |
 
 <!-- records end -->
 
-In the run above the S-curves come out narrower (sigma 72 to 77 e-) than the ENC that sizes their noise (103 to 116 e-). The noise at `out` matches the linearised model's prediction (1.55 mV against 1.59 mV rms at fs_hot, 400 us of noise alone), so the difference comes from the decision rather than the noise source, as the discriminator fires on the largest excursion within its 1 us window. One injection per bit adds 64 to 70 e- in quadrature to the trimmed spread, four add 36 to 51 e-, and 32 add 7 to 18 e-, so only the search with 32 injections per bit keeps the trimmed dispersion near its noiseless value once the channel's noise is present.
+In the run above the S-curves come out narrower (sigma 66 to 96 e-) than the ENC that sizes their noise (99 to 111 e-), most at ss_cold and ff_hot. The noise at `out` matched the linearised model's prediction in an earlier run (1.55 mV against 1.59 mV rms at fs_hot, 400 us of noise alone), so the difference comes from the decision rather than the noise source, as the discriminator fires on the largest excursion within its 1 us window. One injection per bit adds 61 to 84 e- in quadrature to the trimmed spread, four add 37 to 50 e-, and 32 add 14 to 20 e-, so only the search with 32 injections per bit keeps the trimmed dispersion near its noiseless value once the channel's noise is present.
 
 ![Model linearity](plots/model_linearity.png)
 
