@@ -19,7 +19,7 @@ save hit hit_q
 * untrimmed threshold at mid code
 set running = 0
 set slot_v = 0
-set run_end = 261u
+set run_end = 231u
 set bisect_charge = 1
 set bisect_low_v = 600
 set bisect_high_v = 3800
@@ -30,35 +30,11 @@ set bisect_steps = 6
 set untrimmed_v = "$bisect_result_v"
 echo "threshold at mid code: $untrimmed_v e-"
 
-* thresholds at both ends of the trim range
-* The half range lies between about 1100 e- (ff_hot) and 1900 e- (fs_hot), so each end is searched
-* over 1600 e- on its side of the mid-code threshold. A channel whose threshold at code 0 lies under
-* 100 e- fires at rest, so where the search at code 0 ends at the low end of its range, the half
-* range is taken from the upper half alone.
-let index = 0
-while index < 5
-  alter vcode$&index dc = 0
-  let index = index + 1
-end
-let low = $untrimmed_v - 2300
-let high = $untrimmed_v - 700
-if low lt 100
-  let low = 100
-end
-if high lt 500
-  let high = 500
-end
-set bisect_low_v = "$&low"
-set bisect_high_v = "$&high"
-set bisect_steps = 4
-set bisect_low_open = 1
-.endc
-.include $ROOT/benches/include/bisect.spice
-.control
-set bisect_low_open = 0
-set code_zero_v = "$bisect_result_v"
-set code_zero_floor_v = "$bisect_at_low_v"
-echo "threshold at code 0: $code_zero_v e-"
+* threshold at the top of the trim range
+* The DAC steps are equal (its smallest step is 0.986 LSB in the trim DAC's own bench), so the half
+* range is the shift from code 16 to code 31 scaled by 15.5/15. The channel fires at rest at code 0
+* wherever its threshold there lies under about 100 e-, so code 0 can't be measured on every
+* channel. The half range lies between about 1100 e- (ff_hot) and 1900 e- (fs_hot).
 let index = 0
 while index < 5
   alter vcode$&index dc = $supply_v
@@ -68,6 +44,7 @@ let low = $untrimmed_v + 700
 let high = $untrimmed_v + 2300
 set bisect_low_v = "$&low"
 set bisect_high_v = "$&high"
+set bisect_steps = 5
 .endc
 .include $ROOT/benches/include/bisect.spice
 .control
@@ -95,12 +72,7 @@ set bisect_steps = 4
 .control
 let untrimmed = $untrimmed_v
 let trimmed = $bisect_result_v
-let half_range = ($code_full_v - $code_zero_v)/2
-if $code_zero_floor_v eq 1
-  let half_range = ($code_full_v - untrimmed)*15.5/15
-  echo "threshold at code 0 at the low end of its range: half range from codes 16 and 31"
-end
-echo "half_range_from_top = $code_zero_floor_v"
+let half_range = ($code_full_v - untrimmed)*15.5/15
 let offset_per_range = (untrimmed - 2000)/half_range
 echo "half_range_e = $&half_range"
 echo "untrimmed_e = $&untrimmed"

@@ -201,7 +201,7 @@ draw outside the sign-off seeds and run at the crossings of the specification's 
      - serious
      - The first stage no longer slews (fault 25). Narrower DAC units (0.96/20) met the 32 e-
        aim on CI's draw but let the coverage reach -1.01 on another draw, so the units stayed
-       1.12/20. The trimmed sigma at fs_hot is 35.5 e- on CI's draw and 34.0 e- on another, and
+       1.12/20. The trimmed sigma at fs_hot is 35.3 e- on CI's draw and 34.4 e- on another, and
        the 32 e- aim is recorded as not reached after three attempts.
      - ``dispersion`` and ``trim_coverage`` rows at four corners; a draw that CI does not use
        (``--seed 101``) recorded in the datasheet.
@@ -244,7 +244,7 @@ draw outside the sign-off seeds and run at the crossings of the specification's 
      - CI took 32 min on one 8-core host and 6 min 46 s on another, before the d_cosim, model, logic
        and flow benches were counted.
      - moderate
-     - The trim bench runs 31 slots instead of 44 (coarser steps where the figure needs less
-       resolution, 40 ns decision windows), the controller's clock runs only while it is busy,
+     - The trim bench runs 28 slots instead of 44 (coarser steps where the figure needs less
+       resolution, 40 ns decision windows, the half range from codes 16 and 31), the controller's clock runs only while it is busy,
        the model fault is judged at fs_hot alone, and the logic bench takes seconds.
      - README run times.

@@ -4,9 +4,6 @@
 * rise within the next 1 us, and the charge is given back at 2.5 us, so the next slot starts from
 * the baseline. With bisect_charge set the step moves the sensor charge in electrons, otherwise vth.
 set low_v = "$bisect_low_v"
-if $?bisect_low_open eq 0
-  set bisect_low_open = 0
-end
 set high_v = "$bisect_high_v"
 repeat $bisect_steps
   let value = ($low_v + $high_v)/2
@@ -28,7 +25,7 @@ repeat $bisect_steps
   stop when time > $slot_end_v
   if $running eq 0
     set running = 1
-    tran 2n $run_end 0 250n
+    tran 2n $run_end 0 400n
   else
     resume
   end
@@ -46,20 +43,15 @@ end
 let result = ($low_v + $high_v)/2
 set bisect_result_v = "$&result"
 let span = $bisect_high_v - $bisect_low_v
-* stop a charge search with an error if the trip lies outside its range, unless the caller allows
-* the low end
-* A vth search that ends at its range only prints it, so a faulted channel still reaches the bench's
-* own decisions and fails there.
-* Only a search whose every step went the same way ends within span/2^steps of an end.
+* stop a charge search with an error if the trip lies outside its range
+* Only a search whose every step went the same way ends within span/2^steps of an end. A vth search
+* that ends at its range only prints it, so a faulted channel still reaches the bench's own
+* decisions and fails there.
 let edge = span
 repeat $bisect_steps
   let edge = edge/2
 end
-set bisect_at_low_v = 0
-if (result - $bisect_low_v) lt edge
-  set bisect_at_low_v = 1
-end
-if (($bisect_high_v - result) lt edge) or (($bisect_at_low_v eq 1) and ($bisect_low_open eq 0))
+if ((result - $bisect_low_v) lt edge) or (($bisect_high_v - result) lt edge)
   echo "bisection: $bisect_result_v lies at an end of the range $bisect_low_v to $bisect_high_v"
   if $bisect_charge eq 1
     let bisection_failed = no_such_vector

@@ -30,7 +30,7 @@ foreach weight 16 8 4 2 1
   stop when time > $slot_end_v
   if $running eq 0
     set running = 1
-    tran 2n $run_end 0 250n
+    tran 2n $run_end 0 400n
   else
     resume
   end

@@ -7,7 +7,7 @@ save out hit vdda vinj_hi
 set running = 1
 delete all
 stop when time > 0.5u
-tran 2n $tune_end 0 250n
+tran 2n $tune_end 0 400n
 let baseline = v(out)[0]
 let supply = v(vdda)[0]
 let half = supply/2

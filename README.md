@@ -14,6 +14,7 @@ DUITRA is one pixel channel of a monolithic tracker chip on SKY130. A deep n-wel
  iref --> [ bias ] --> gate voltages for every block        [ trim_search ] <-------+
                                          start, repeats, test_inj, read_clear, clk, rst_n
 ```
+
 Every block is a hand-written SPICE subcircuit on the kit's devices (nfet_01v8, nfet_01v8_lvt, pfet_01v8, cap_mim_m3_1 and, at the discriminator output, the kit's sky130_fd_sc_hd__inv_1). The preamp, the discriminator and the trim DAC are drawn by short gdstk scripts in `layout/`, and the channel is simulated with those three blocks extracted. The controller is synthesisable SystemVerilog (`rtl/`) on sky130_fd_sc_hd at 50 MHz, placed and routed by the kit's stock OpenROAD flow (`flow/`), and the channel bench runs it through ngspice's d_cosim against the transistor channel. The design, the operating point, the sizing, the controller's timing and the layouts are described in [doc/datasheet.md](doc/datasheet.md), the model in [doc/model.md](doc/model.md) and the controller's verification and flow in [doc/controller.md](doc/controller.md).
 
 ## Results
@@ -55,7 +56,7 @@ Made by `.ci/run` (`make check`, `signoff run signoff/duitra.toml`) on a clean c
 
 <!-- results end -->
 
-Every locked row is met at the four corners with the preamp, the discriminator and the trim DAC extracted, and so are the model's, the controller's and the flow's rows. The own rows hold too: `search_errors` (every searched code rechecked through Cinj), the open-loop gain, the model's return after 4 fC (which catches the planted Krummenacher slip), the drain margins of `signoff/opmargin.toml` (71 mV at worst, schematic) and the drawn blocks' own rows in `signoff/preamp.toml`, `signoff/discriminator.toml` and `signoff/trimdac.toml`, which also hold their DRC and LVS. The four planted faults (injection enable swap, missing via in the discriminator, Krummenacher diode length, controller majority on a tie) are each caught. The noise stretch row (80 e-) is missed, as the design review expected. Three aims of the design review are not reached and are recorded with their attempts in the datasheet's limitations: the ENC at fs_hot is 111.4 e- against 110 e-, and the trimmed dispersion at fs_hot is 35.5 e- on these seeds and 34.0 e- on a draw that CI does not use, against 32 e-. `signoff/pending` is empty.
+Every locked row is met at the four corners with the preamp, the discriminator and the trim DAC extracted, and so are the model's, the controller's and the flow's rows. The own rows hold too: `search_errors` (every searched code rechecked through Cinj), the open-loop gain, the model's return after 4 fC (which catches the planted Krummenacher slip), the drain margins of `signoff/opmargin.toml` (71 mV at worst, schematic) and the drawn blocks' own rows in `signoff/preamp.toml`, `signoff/discriminator.toml` and `signoff/trimdac.toml`, which also hold their DRC and LVS. The four planted faults (injection enable swap, missing via in the discriminator, Krummenacher diode length, controller majority on a tie) are each caught. The noise stretch row (80 e-) is missed, as the design review expected. Two aims of the design review are not reached and are recorded with their attempts in the datasheet's limitations: the ENC at fs_hot is 111.4 e- against 110 e-, and the trimmed dispersion at fs_hot is 35.3 e- on these seeds and 34.4 e- on a draw that CI does not use, against 32 e-. `signoff/pending` is empty.
 
 ![Thresholds before and after trim, and the searched codes, at each corner](doc/plots/dispersion.png)
 

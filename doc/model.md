@@ -118,23 +118,23 @@ Made by `make model-records` from the sign-off run that the README's table names
 
 | Corner | Transistor ENC (e-) | Noise current (nA rms per 10 ns) | S-curve threshold (e-) | S-curve sigma (e-) |
 |---|---|---|---|---|
-| tt | 99.3 | 0.179 | 1964 | 76.4 |
+| tt | 99.3 | 0.179 | 1964 | 72.7 |
 | ss_cold | 99.2 | 0.167 | 1970 | 65.8 |
-| ff_hot | 102.8 | 0.192 | 1982 | 68.5 |
-| fs_hot | 111.4 | 0.182 | 1990 | 95.9 |
+| ff_hot | 102.8 | 0.192 | 1978 | 65.1 |
+| fs_hot | 111.4 | 0.182 | 1983 | 71.1 |
 
 Each noisy search is repeated with 50 seeds for every sample.
 
 | Corner | Samples | Transistors, trimmed sigma (e-) | Model without noise (e-) | 1 per bit (e-) | 4 per bit (e-) | 32 per bit (e-) | Noise adds, 1 per bit (e-) | Noise adds, 4 per bit (e-) | Noise adds, 32 per bit (e-) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 30 | 25.5 | 25.5 | 72.3 | 49.3 | 31.1 | 67.6 | 42.2 | 17.7 |
-| ss_cold | 30 | 28.0 | 28.1 | 68.0 | 50.0 | 31.4 | 62.0 | 41.4 | 13.9 |
-| ff_hot | 30 | 24.1 | 24.2 | 65.6 | 44.5 | 28.5 | 60.9 | 37.3 | 15.0 |
-| fs_hot | 30 | 35.5 | 36.7 | 91.6 | 62.0 | 41.8 | 83.9 | 50.0 | 19.9 |
+| tt | 30 | 25.6 | 26.0 | 69.6 | 47.4 | 30.8 | 64.6 | 39.6 | 16.6 |
+| ss_cold | 30 | 29.0 | 28.7 | 70.6 | 49.3 | 32.2 | 64.5 | 40.0 | 14.4 |
+| ff_hot | 30 | 24.1 | 24.3 | 62.8 | 43.0 | 28.0 | 57.9 | 35.4 | 14.0 |
+| fs_hot | 30 | 35.3 | 36.7 | 75.8 | 52.8 | 40.0 | 66.3 | 37.9 | 15.9 |
 
 <!-- records end -->
 
-In the run above the S-curves come out narrower (sigma 66 to 96 e-) than the ENC that sizes their noise (99 to 111 e-), most at ss_cold and ff_hot. The noise at `out` matched the linearised model's prediction in an earlier run (1.55 mV against 1.59 mV rms at fs_hot, 400 us of noise alone), so the difference comes from the decision rather than the noise source, as the discriminator fires on the largest excursion within its 1 us window. One injection per bit adds 61 to 84 e- in quadrature to the trimmed spread, four add 37 to 50 e-, and 32 add 14 to 20 e-, so only the search with 32 injections per bit keeps the trimmed dispersion near its noiseless value once the channel's noise is present.
+In the run above the S-curves come out narrower (sigma 65 to 73 e-) than the ENC that sizes their noise (99 to 111 e-). With 50 shots at each of nine charges the fitted sigma scatters by about 15% from run to run, and an earlier run gave 66 to 96 e-. The noise at `out` matched the linearised model's prediction in an earlier run (1.55 mV against 1.59 mV rms at fs_hot, 400 us of noise alone), so the difference comes from the decision rather than the noise source, as the discriminator fires on the largest excursion within its 1 us window. One injection per bit adds 58 to 66 e- in quadrature to the trimmed spread, four add 35 to 40 e-, and 32 add 14 to 17 e-, so only the search with 32 injections per bit keeps the trimmed dispersion near its noiseless value once the channel's noise is present.
 
 ![Model linearity](plots/model_linearity.png)
 
