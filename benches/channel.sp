@@ -5,7 +5,7 @@ Xchannel in out vref vth iref inj vinj_hi vinj_lo clear code4 code3 code2 code1 
 
 * trim-search controller RTL through d_cosim
 * Icarus can't be restarted within one ngspice run, so this bench never resets the circuit: the
-* global tune runs in the first 90 us of the same transient, on the nominal channel, while the
+* global tune runs in the first 60 us of the same transient, on the nominal channel, while the
 * controller is held in reset with its clock stopped. Reset is released at 99 us and start rises at
 * 99.97 us, so the first slot begins on the clock edge at 100 us and the decision windows of
 * windows.spice fall on every slot.

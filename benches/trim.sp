@@ -19,11 +19,11 @@ save hit hit_q
 * untrimmed threshold at mid code
 set running = 0
 set slot_v = 0
-set run_end = 231u
+set run_end = 221u
 set bisect_charge = 1
 set bisect_low_v = 600
 set bisect_high_v = 3800
-set bisect_steps = 6
+set bisect_steps = 5
 .endc
 .include $ROOT/benches/include/bisect.spice
 .control

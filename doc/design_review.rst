@@ -244,7 +244,7 @@ draw outside the sign-off seeds and run at the crossings of the specification's 
      - CI took 32 min on one 8-core host and 6 min 46 s on another, before the d_cosim, model, logic
        and flow benches were counted.
      - moderate
-     - The trim bench runs 28 slots instead of 44 (coarser steps where the figure needs less
+     - The trim bench runs 27 slots instead of 44 (coarser steps where the figure needs less
        resolution, 40 ns decision windows, the half range from codes 16 and 31), the controller's clock runs only while it is busy,
        the model fault is judged at fs_hot alone, and the logic bench takes seconds.
      - README run times.
