@@ -23,36 +23,37 @@ The table below is copied from the sign-off tool's `spec/table.md` by `measure/r
 
 <!-- results begin -->
 
-Made by `.ci/run` (`make check`, `signoff run signoff/duitra.toml`) on a clean clone of commit ca2236e on 2026-12-21. The preamp, the discriminator and the trim DAC are simulated from their extracted layouts, the bias, injection and hit latch from their schematics, with estimated wire loads between blocks. signoff's status column names such a mix the schematic.
+Made by `.ci/run` (`make check`, `signoff run signoff/duitra.toml`) on a clean clone of commit b798c78 on 2026-12-22. The preamp, the discriminator and the trim DAC are simulated from their extracted layouts, the bias, injection and hit latch from their schematics, with estimated wire loads between blocks. signoff's status column names such a mix the schematic.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Equivalent noise charge at 300 fF, .noise over the discriminator bandwidth | at most 120 | 116.2 | e- | fs_hot | 102.9 | 116.2 | met on the schematic |
-| Equivalent noise charge, stretch | at most 80 | 116.2 | e- | fs_hot | 102.9 | 116.2 | missed on the schematic (stretch) |
-| Charge sensitivity at the discriminator input | at least 60, at most 160 | 138.92 | mV/fC | ff_hot | 88.974 | 138.92 | met on the schematic |
-| Threshold dispersion after trim at 2000 e-, with the searched codes | at most 40 | 38.754 | e- | fs_hot, sigma of 30 samples | 23.459 | 38.754 | met on the schematic |
-| Threshold dispersion before trim, mid code | no limit | 280.9 | e- | tt, sigma of 30 samples | 237.55 | 367.41 | measured on the schematic (stretch) |
-| Untrimmed threshold offset over the trim half range; the mean plus and minus three sigma lies inside the range | at least -1, at most 1 | -0.68694 |  | fs_hot, 3sigma of 30 samples | -0.68694 | 0.6113 | met on the schematic |
-| Discriminator fires on 1 fC at the 2000 e- threshold | at most 400 | 121.24 | ns | fs_hot | 103.69 | 121.24 | met on the schematic |
-| Return within 10 mV of baseline after 4 fC with 100 pA leakage | at most 20 | 7.0967 | us | fs_hot | 6.3937 | 7.0967 | met on the schematic |
-| Channel power, idle | at most 36 | 29.013 | uW | tt | 29.013 | 29.013 | met on the schematic |
+| Equivalent noise charge at 300 fF, .noise over the discriminator bandwidth | at most 120 | 111.4 | e- | fs_hot | 99.15 | 111.4 | met on the schematic |
+| Equivalent noise charge, stretch | at most 80 | 111.4 | e- | fs_hot | 99.15 | 111.4 | missed on the schematic (stretch) |
+| Charge sensitivity at the discriminator input | at least 60, at most 160 | 86.98 | mV/fC | fs_hot | 86.98 | 132.79 | met on the schematic |
+| Threshold dispersion after trim at 2000 e-, with the searched codes | at most 40 | 35.283 | e- | fs_hot, sigma of 30 samples | 24.138 | 35.283 | met on the schematic |
+| Threshold dispersion before trim, mid code | no limit | 284.24 | e- | tt, sigma of 30 samples | 248.42 | 371.76 | measured on the schematic (stretch) |
+| Untrimmed threshold offset over the trim half range; the mean plus and minus three sigma lies inside the range | at least -1, at most 1 | -0.63003 |  | fs_hot, 3sigma of 30 samples | -0.63003 | 0.59956 | met on the schematic |
+| Discriminator fires on 1 fC at the 2000 e- threshold | at most 400 | 145.38 | ns | fs_hot | 134.67 | 145.38 | met on the schematic |
+| Return within 10 mV of baseline after 4 fC with 100 pA leakage | at most 20 | 7.1069 | us | fs_hot | 6.399 | 7.1069 | met on the schematic |
+| Channel power, idle | at most 36 | 29.767 | uW | tt | 29.767 | 29.767 | met on the schematic |
 | Wrong hit decisions for test charges through the injection circuit | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Whole channel with its logic: trim search, then a hit train | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Preamplifier loop phase margin at 300 fF | at least 45 | 69.379 | deg | ss_cold | 69.379 | 73.005 | met on the schematic |
-| Baseline within 10 mV of its final value after a supply ramp | at most 1000 | 291.65 | us | ss_cold | 167.33 | 291.65 | met on the schematic |
-| Verilog-A model charge sensitivity against the transistors | at most 5 |  | % |  |  |  | not measured |
-| Self-checking controller bench failures | at most 0 |  |  |  |  |  | not measured |
-| Unknown controller outputs after reset | at most 0 |  |  |  |  |  | not measured |
-| Worst setup slack at 50 MHz, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Routing and DRC violations of the controller | at most 0 |  |  |  |  |  | not measured |
+| Preamplifier loop phase margin at 300 fF | at least 45 | 80.98 | deg | ss_cold | 80.98 | 81.862 | met on the schematic |
+| Baseline within 10 mV of its final value after a supply ramp | at most 1000 | 293.63 | us | ss_cold | 167.72 | 293.63 | met on the schematic |
+| Verilog-A model charge sensitivity against the transistors | at most 5 | 2.3684 | % | fs_hot | 0.80082 | 2.3684 | met on the schematic |
+| Self-checking controller bench failures | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Unknown controller outputs after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Worst setup slack at 50 MHz, slow and fast corners, 5% derate | at least 0 | 10.14 | ns | tt | 10.14 | 10.14 | met |
+| Worst hold slack, slow and fast corners, 5% derate | at least 0 | 0.1943 | ns | tt | 0.1943 | 0.1943 | met |
+| Routing and DRC violations of the controller | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Wrong or disagreeing decisions when 2000 e- through Cinj is rechecked at the searched code and the next one up | at most 0 | 0 |  | tt sample 1 | 0 | 0 | met on the schematic |
 | Preamplifier open-loop gain at low frequency | at least 70 | 75.051 | dB | fs_hot | 75.051 | 84.248 | met on the schematic |
-| Largest undershoot of the baseline within 30 us after 2000 e- | no limit | 3.6771 | mV | tt | 2.203 | 4.7823 | measured on the schematic (stretch) |
-| Largest undershoot of the baseline within 30 us after 10 fC | no limit | 6.6274 | mV | tt | 4.7759 | 8.0634 | measured on the schematic (stretch) |
-| Threshold of each sample at mid code, for the dispersion report | no limit | 1906.2 | e- | tt sample 1 | 968.75 | 2656.2 | measured on the schematic (stretch) |
-| Threshold of each sample at its searched code, for the dispersion report | no limit | 1902.3 | e- | tt sample 1 | 1863.3 | 1996.1 | measured on the schematic (stretch) |
-| Searched trim code of each sample, for the dispersion report | no limit | 16 |  | tt sample 1 | 10 | 24 | measured on the schematic (stretch) |
+| Largest undershoot of the baseline within 30 us after 2000 e- | no limit | 4.3018 | mV | tt | 2.5269 | 5.8414 | measured on the schematic (stretch) |
+| Largest undershoot of the baseline within 30 us after 10 fC | no limit | 7.9779 | mV | tt | 5.5244 | 10.303 | measured on the schematic (stretch) |
+| Threshold of each sample at mid code, for the dispersion report | no limit | 1950 | e- | tt sample 1 | 850 | 2650 | measured on the schematic (stretch) |
+| Threshold of each sample at its searched code, for the dispersion report | no limit | 1943.1 | e- | tt sample 1 | 1874.4 | 2011.9 | measured on the schematic (stretch) |
+| Searched trim code of each sample, for the dispersion report | no limit | 16 |  | tt sample 1 | 10 | 25 | measured on the schematic (stretch) |
+| Model's return within 10 mV of baseline after 4 fC with 100 pA leakage | at most 20 | 8.5707 | us | fs_hot | 8.5707 | 8.5707 | met on the schematic |
 
 <!-- results end -->
 
@@ -64,7 +65,7 @@ The histograms are made by `make report` (`measure/dispersion.py`) from the `val
 
 The channel bench runs the controller's RTL in d_cosim against the transistor channel, then repeats its search from ngspice control code on the same channel, and both find code 16 at every corner on a channel tuned half an LSB under 2000 e-. The trim bench's 120 mismatch samples use the control-code search, which follows the controller's slot timing exactly, because each sample's global tune needs a reset and Icarus can run only once in an ngspice process.
 
-In the same run one trim run (one mismatch sample: the global tune and 25 decision slots of 10 us in one transient, with three blocks extracted) took 17.6 to 28.7 s with eight runs side by side (median 19.9 s), and `make check` took 9 min 46 s on this 8-core host. On a 2-core machine expect about four times as long.
+In the same run one trim run (one mismatch sample: the global tune and 21 decision slots of 10 us in one transient, with three blocks extracted) took 16.1 to 27.6 s with eight runs side by side (median 18.0 s), and the whole of `.ci/run` took 9 min 44 s on this 8-core host, 4 min 55 s of it in the trim runs and 2 min 27 s in the controller's flow, which signoff starts last. That is over the 6 minutes aimed for, and under 10. On a 2-core machine expect about four times as long.
 
 ## Sign-off
 

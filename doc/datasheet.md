@@ -199,8 +199,8 @@ These figures come from `signoff run signoff/duitra.toml` by `make check` on thi
 | Charge sensitivity (mV/fC) | extracted | 109.2 | 89.4 | 132.8 | 87.0 | 60 to 160 |
 | Peaking time at 0.75 fC (ns) | extracted | 318 | 300 | 350 | 326 | |
 | Dispersion after trim (e-) | extracted | 25.6 | 29.0 | 24.1 | 35.3 | 40 |
-| Dispersion before trim (e-) | extracted | 283 | 341 | 246 | 370 | |
-| Untrimmed offset over half range, mean minus and plus three sigma | extracted | -0.60 to 0.57 | -0.62 to 0.59 | -0.60 to 0.58 | -0.63 to 0.60 | -1 to 1 |
+| Dispersion before trim (e-) | extracted | 284 | 335 | 248 | 372 | |
+| Untrimmed offset over half range, mean minus and plus three sigma | extracted | -0.59 to 0.57 | -0.61 to 0.58 | -0.61 to 0.59 | -0.63 to 0.60 | -1 to 1 |
 | Search errors in 30 samples | extracted | 0 | 0 | 0 | 0 | 0 |
 | Fire delay at 1 fC (ns) | extracted | 135 | 136 | 139 | 145 | 400 |
 | Return after 4 fC, 100 pA (us) | extracted | 6.59 | 6.79 | 6.40 | 7.11 | 20 |
@@ -227,9 +227,9 @@ The smallest drain margin is always the folding source XM2, whose 38 long finger
 
 ![Thresholds before and after trim, and the searched codes, at each corner](plots/dispersion.png)
 
-The histograms are made by `make report` (`measure/dispersion.py`) from the same run. The untrimmed thresholds centre on 2000 e- (means of 1972 to 1987 e-), and the searched codes on mid scale (10 to 25). The half range is taken from the thresholds at codes 16 and 31, scaled by 15.5/15, because the DAC's steps are equal and a channel whose threshold at code 0 lies under about 100 e- fires at rest there. It is about 1420 e- at tt, 1680 e- at ss_cold, 1270 e- at ff_hot and 1830 e- at fs_hot, so the LSB is 82 to 118 e-. Sample 12 is the low outlier at every corner (3.1 to 3.2 sigma): an operating point of its deck at fs_hot puts its baseline 13.7 mV above the mean of the 30 samples' baselines, from the Krummenacher pair and mirror, and the search trims it to code 25 like any other sample.
+The histograms are made by `make report` (`measure/dispersion.py`) from the same run. The untrimmed thresholds centre on 2000 e- (means of 1970 to 1987 e-), and the searched codes on mid scale (10 to 25). The half range is taken from the thresholds at codes 16 and 31, scaled by 15.5/15, because the DAC's steps are equal and a channel whose threshold at code 0 lies under about 100 e- fires at rest there. It is about 1420 e- at tt, 1680 e- at ss_cold, 1270 e- at ff_hot and 1830 e- at fs_hot, so the LSB is 82 to 118 e-. Sample 12 is the low outlier at every corner (3.1 to 3.2 sigma): an operating point of its deck at fs_hot puts its baseline 13.7 mV above the mean of the 30 samples' baselines, from the Krummenacher pair and mirror, and the search trims it to code 25 like any other sample.
 
-The same bench on a draw that CI does not use (`signoff sim signoff/duitra.toml trim --samples 30 --seed 101`, extracted) gave:
+The same bench on a draw that CI does not use (`signoff sim signoff/duitra.toml trim --samples 30 --seed 101`, extracted, with the trim bench of commit 6df2291, which bisected the mid-code threshold in 6 steps instead of 5) gave:
 
 | Figure | tt | ss_cold | ff_hot | fs_hot |
 |---|---|---|---|---|
@@ -303,7 +303,7 @@ The pictures are made by each script's `--png` option through KLayout's Python m
 
 ## Limitations
 
-Two aims of the design review are not reached, and each has three recorded attempts in the notes. The ENC at fs_hot is 111.4 e- on the extracted layout against the 110 e- aimed for (the row is 120 e-): the discriminator's filter capacitor, the Krummenacher pair's size and the preamp's compensation capacitor were each swept, and the best trade with the 100 ns delay row and the 400 ns fire row is the one built (notes `discriminator-first-stage-slew`, `preamp-krummenacher-pair-size`, `preamp-compensation-noise`). The trimmed dispersion at fs_hot is 35.3 e- on the sign-off seeds and 34.4 e- on the draw of `--seed 101`, against the 32 e- aimed for (the row is 40 e-). It is set by the untrimmed spread of 370 to 486 e- at fs_hot, mostly the Krummenacher baseline, against the five bits: narrower DAC units gave 29.8 e- but a coverage of -1.01 on the other draw, and a larger Krummenacher pair cut the spread but changed the pulse response and raised the ENC (notes `trimdac-unit-width`, `preamp-krummenacher-pair-size`). The trim coverage is -0.63 to 0.60 on the sign-off seeds and -0.83 to 0.78 on the other draw, inside the 0.7 aimed for on the sign-off seeds and inside -1 to 1 on the other draw.
+Two aims of the design review are not reached, and each has three recorded attempts in the notes. The ENC at fs_hot is 111.4 e- on the extracted layout against the 110 e- aimed for (the row is 120 e-): the discriminator's filter capacitor, the Krummenacher pair's size and the preamp's compensation capacitor were each swept, and the best trade with the 100 ns delay row and the 400 ns fire row is the one built (notes `discriminator-first-stage-slew`, `preamp-krummenacher-pair-size`, `preamp-compensation-noise`). The trimmed dispersion at fs_hot is 35.3 e- on the sign-off seeds and 34.4 e- on the draw of `--seed 101`, against the 32 e- aimed for (the row is 40 e-). It is set by the untrimmed spread of 372 to 486 e- at fs_hot, mostly the Krummenacher baseline, against the five bits: narrower DAC units gave 29.8 e- but a coverage of -1.01 on the other draw, and a larger Krummenacher pair cut the spread but changed the pulse response and raised the ENC (notes `trimdac-unit-width`, `preamp-krummenacher-pair-size`). The trim coverage is -0.63 to 0.60 on the sign-off seeds and -0.83 to 0.78 on the other draw, inside the 0.7 aimed for on the sign-off seeds and inside -1 to 1 on the other draw.
 
 The return undershoots the baseline by 2.5 to 5.8 mV after 2000 e- for about 4 us, so a hit in that time sees its threshold raised by up to about 270 e- (5.8 mV at ff_hot). The recheck of the searched code fires 2010 e- at the code and 1990 e- at the next one up, because a threshold within a few electrons of 2000 e- is decided either way by the slots before it (see the notes). A charge just over threshold decides late: the discriminator's own delay is 84 to 90 ns at 50 mV of overdrive and 168 to 182 ns at 10 mV. One injection per bit is what the transistor benches use, because ngspice's devices make no noise in a transient; on silicon the model's records show that noise near 100 e- needs about 32 injections per bit to keep the trimmed dispersion near its noiseless value. The bias block holds about 2100 um2 of MIM filter capacitance and is not drawn, and neither are the injection circuit and the hit latch. The controller is placed and routed but not checked by LVS, because the flow's `make lvs` does not run as installed.
 
