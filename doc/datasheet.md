@@ -273,7 +273,7 @@ The Krummenacher network gives about 85 e- of the 108 e-, as expected for a shap
 
 ## Model
 
-The Verilog-A model (`model/duitra.va`, compiled by `make model`) is described with its parameters, its bench and its records in [model.md](model.md). Its parameters come from block simulations of the extracted blocks at each corner, and its charge sensitivity agrees with the transistors' within 0.8 to 2.4%. The records below are from `make model-records`, which runs the model from the sign-off run's model bench folders and takes each sample's untrimmed threshold and trim step from the same run's values.
+The Verilog-A model (`model/duitra.va`, compiled by `make model`) is described with its parameters, its bench and its records in [model.md](model.md). Its parameters come from block simulations of the extracted blocks at each corner, and its charge sensitivity agrees with the transistors' within 0.8 to 2.4%. The records below are from `make model-records`, which runs the model from a sign-off run's model bench folders and takes each sample's untrimmed threshold and trim step from the same run's values (the run of `make check` on commit 6df2291).
 
 ![Model linearity](plots/model_linearity.png)
 

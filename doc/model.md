@@ -58,7 +58,7 @@ At each corner `python3 -m measure.model_bench` runs the three block decks above
 | threshold_mid_e | the model's threshold at mid code after its own global tune |
 | model_delay_ns, model_delay_10mv_ns | the model's delays for the two steps, beside the transistors' discriminator_delay_ns and discriminator_delay_10mv_ns |
 
-The table below is from the model bench's runs in `signoff run signoff/duitra.toml` (`make check`, the run that the README's table names). The preamp, the discriminator and the trim DAC are extracted from their layouts, and the bias, injection and hit latch are schematics. Each corner takes about 50 s of one core.
+The table below is from the model bench's runs in `signoff run signoff/duitra.toml` (`make check` on commit 6df2291), and the clean-clone run that the README's table names gave the same agreement figures. The preamp, the discriminator and the trim DAC are extracted from their layouts, and the bias, injection and hit latch are schematics. Each corner takes about 50 s of one core.
 
 | Figure | tt | ss_cold | ff_hot | fs_hot |
 |---|---|---|---|---|
@@ -100,7 +100,7 @@ The records that CI does not run are made by `make model-records` from the last 
 
 <!-- records begin -->
 
-Made by `make model-records` from the sign-off run that the README's table names (preamp, discriminator and trim DAC extracted). Figures are the model's unless a column names the transistors.
+Made by `make model-records` from the sign-off run of `make check` on commit 6df2291 (preamp, discriminator and trim DAC extracted), whose trim bench bisected the mid-code threshold in 6 steps instead of the 5 of the README's run. Figures are the model's unless a column names the transistors.
 
 | Corner | Sensitivity 0.25-0.75 fC (mV/fC) | Within 1% of that line up to (fC) | Largest peak (mV) |
 |---|---|---|---|
