@@ -6,8 +6,8 @@ work=${SIGNOFF_DIR:-$root/build}/flow
 
 # place and route from scratch, timing the run
 started=$(date +%s)
-# run it on every core, because signoff starts it after the channel benches, when most cores are free
-FLOW_WORK="$work" FLOW_CORES=$(nproc) sh "$root/flow/run.sh" || exit 1
+# run it on half the cores, because signoff starts it after the channel benches, beside the model runs
+FLOW_WORK="$work" FLOW_CORES=$(( $(nproc) / 2 > 1 ? $(nproc) / 2 : 1 )) sh "$root/flow/run.sh" || exit 1
 echo "flow: $(( $(date +%s) - started )) s of wall time; CPU time (user, system) of this script, then of the flow:"
 times
 

@@ -25,7 +25,7 @@ These come from `signoff sim signoff/duitra.toml logic`, an RTL simulation, whic
 | flow.hold_slack_ns | 0.194 ns | at least 0 | fast corner, into tick[3] |
 | flow.violations | 0 | 0 | 0 detailed-routing DRC markers and 0 antenna nets |
 
-Every path that ends on a register has more than 12.9 ns of setup slack, and the worst hold slack at the slow corner is 1.15 ns. The routed block holds 373 instances (43 flip-flops, 75 taps and 73 timing-repair buffers among them) with 3179 um2 of cells in a 6061 um2 core, a die of 6763 um2. The flow's own power report gives about 0.22 mW at its default switching activity with the clock running. That power is not the channel's, because the controller is shared and its clock is stopped after a search. These figures come from `signoff sim signoff/duitra.toml flow` on the routed layout with the parasitics that the flow extracts, and the run took 97 s of wall time and 131 s of CPU time on two cores. The `flow` bench runs it on every core of the host (`nproc`), where it took 81 s of wall time on eight cores (`FLOW_CORES=8 sh flow/run.sh`). ORFS's `make lvs` does not run as installed, so no LVS of the routed block is made.
+Every path that ends on a register has more than 12.9 ns of setup slack, and the worst hold slack at the slow corner is 1.15 ns. The routed block holds 373 instances (43 flip-flops, 75 taps and 73 timing-repair buffers among them) with 3179 um2 of cells in a 6061 um2 core, a die of 6763 um2. The flow's own power report gives about 0.22 mW at its default switching activity with the clock running. That power is not the channel's, because the controller is shared and its clock is stopped after a search. These figures come from `signoff sim signoff/duitra.toml flow` on the routed layout with the parasitics that the flow extracts, and the run took 97 s of wall time and 131 s of CPU time on two cores. The `flow` bench runs it on half the cores of the host, beside the model bench's runs. Alone on eight cores it took 81 s of wall time (`FLOW_CORES=8 sh flow/run.sh`). ORFS's `make lvs` does not run as installed, so no LVS of the routed block is made.
 
 ## Simulating the controller in ngspice
 
