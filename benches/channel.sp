@@ -116,7 +116,6 @@ echo "controller_search_us = $&search_us"
 alter vcode_select dc = 1
 set slot_v = 200u
 set running = 1
-set disagreements_v = 0
 .endc
 .include $ROOT/benches/include/search.spice
 .control

@@ -9,7 +9,7 @@ import sys
 import numpy as np
 
 from measure import model_fit
-from measure.dispersion import value_records
+from measure.dispersion import ROWS as SAMPLE_ROWS, read_samples, sigma, value_records
 from measure.enc import MeasureError, read_columns
 from measure.model_spice import compose, expand, run
 
@@ -54,14 +54,13 @@ def read_cards(path):
 
 def read_values(paths):
     """ENC per corner and the trim search's samples per corner from signoff's values.csv files."""
-    rows = {"trim_threshold_before": "before", "trim_code": "code", "trim_threshold_after": "after"}
     enc = {}
     samples = {}
-    sample = re.compile(r"^(?P<corner>\w+) sample (?P<sample>\d+)$")
     for path in paths:
+        has_samples = False
         for number, record in value_records(path):
-            row = record["row"]
-            if row != "enc" and row not in rows:
+            has_samples = has_samples or record["row"] in SAMPLE_ROWS
+            if record["row"] != "enc":
                 continue
             try:
                 value = float(record["value"])
@@ -69,18 +68,18 @@ def read_values(paths):
                 raise MeasureError(f"{path}:{number}: not a number: {record['value']!r}") from None
             if not math.isfinite(value):
                 raise MeasureError(f"{path}:{number}: not finite")
-            if row == "enc":
-                enc[record["where"]] = value
-                continue
-            match = sample.match(record["where"] or "")
-            if not match:
-                raise MeasureError(f"{path}:{number}: unreadable place {record['where']!r}")
-            corner = samples.setdefault(match["corner"], {})
-            corner.setdefault(int(match["sample"]), {})[rows[row]] = value
+            enc[record["where"]] = value
+        if not has_samples:
+            continue
+        for corner, kinds in read_samples(path).items():
+            table = samples.setdefault(corner, {})
+            for kind, values in kinds.items():
+                for index, value in values.items():
+                    table.setdefault(index, {})[kind] = value
     for corner, table in samples.items():
         for index, sample_values in table.items():
-            if len(sample_values) != len(rows):
-                raise MeasureError(f"{corner} sample {index} lacks some of {', '.join(rows)}")
+            if len(sample_values) != len(SAMPLE_ROWS):
+                raise MeasureError(f"{corner} sample {index} lacks some of {', '.join(SAMPLE_ROWS)}")
     return enc, samples
 
 
@@ -282,13 +281,6 @@ class Corner:
         centre, width = fit_scurve(charges, fired, counts)
         return {"points": points, "threshold_e": centre, "sigma_e": width, "noise_a": sigma,
                 "density": density}
-
-
-def sigma(values):
-    values = np.asarray(values, dtype=float)
-    if len(values) < 2:
-        raise MeasureError("sigma needs two or more values")
-    return float(np.std(values, ddof=1))
 
 
 def plots(results, folder):
