@@ -65,7 +65,7 @@ The histograms are made by `make report` (`measure/dispersion.py`) from the `val
 
 The channel bench runs the controller's RTL in d_cosim against the transistor channel, then repeats its search from ngspice control code on the same channel, and both find code 16 at every corner on a channel tuned half an LSB under 2000 e-. The trim bench's 120 mismatch samples use the control-code search, which follows the controller's slot timing exactly, because each sample's global tune needs a reset and Icarus can run only once in an ngspice process.
 
-In the same run one trim run (one mismatch sample: the global tune and 21 decision slots of 10 us in one transient, with three blocks extracted) took 16.4 to 32.3 s with eight runs side by side (median 19.5 s), and the whole of `.ci/run` took 9 min 46 s on this 8-core host (9 min 44 s to 10 min 6 s over three clean-clone runs of the last commits). About 5 min of it is the trim runs, and 2 min 10 s the controller's flow, which signoff starts after the channel benches. That is over the 6 minutes aimed for. On a 2-core machine expect about four times as long.
+In the same run one trim run (one mismatch sample: the global tune and 21 decision slots of 10 us in one transient, with three blocks extracted) took 16.4 to 32.3 s with eight runs side by side (median 19.5 s), and the whole of `.ci/run` took 9 min 46 s on this 8-core host (9 min 44 s to 10 min 36 s over four clean-clone runs of the last commits, with the same figures). About 5 min of it is the trim runs, and 2 min 10 s the controller's flow, which signoff starts after the channel benches. That is over the 6 minutes aimed for, and at the 10-minute limit. On a 2-core machine expect about four times as long.
 
 ## Sign-off
 
