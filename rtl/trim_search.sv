@@ -29,6 +29,10 @@ module trim_search (
   // code the global tune is made at
   localparam logic [4:0] MidCode = 5'd16;
 
+  // most injections a bit, 32
+  // The vote counts to 63 and the slot to 31, so repeats 6 and 7 would wrap both and act as 5.
+  localparam logic [2:0] RepeatsMost = 3'd5;
+
   logic [1:0] reset_sync;
   logic       ready;
   logic       start_sample;
@@ -107,7 +111,7 @@ module trim_search (
       done <= 1'b0;
       code <= 5'b10000;
       probe <= 5'b10000;
-      repeats_held <= repeats;
+      repeats_held <= (repeats > RepeatsMost) ? RepeatsMost : repeats;
       tick <= 9'd0;
       slot <= 5'd0;
       fired <= 6'd0;

@@ -239,7 +239,7 @@ module trim_search_tb;
     int ideal;
     ideal = ideal_code();
     repeats = repeats_value[2:0];
-    search_repeats = repeats_value;
+    search_repeats = (repeats_value > 5) ? 5 : repeats_value;
     cut = 1'b0;
     @(negedge clk);
     start = 1'b0;
@@ -248,7 +248,7 @@ module trim_search_tb;
     armed = 1'b1;
     armed_edges = 0;
     finished = 1'b0;
-    limit = 5 * (1 << repeats_value) * SlotClocks + 10;
+    limit = 5 * (1 << search_repeats) * SlotClocks + 10;
     repeat (3) @(negedge clk);
     if (!tracking) begin
       fail({name, ": no search"});
@@ -414,9 +414,24 @@ module trim_search_tb;
     search("one of one", 0, -1);
     if (code !== 5'd31) fail("one of one dropped a bit");
 
+    // repeats 6 and 7 act as 5: 32 injections a bit and a strict majority
+    pixel(-450.0, 100.0, 0, -1, 1'b0);
+    search("repeats 6 on a pixel firing up to code 20", 6, 0);
+    if (code !== 5'd20) fail("repeats 6 did not find code 20");
+    if (reads != 5 * 32) fail($sformatf("repeats 6 made %0d reads, not 160", reads));
+    pixel(0.0, 100.0, 0, 1, 1'b0);
+    search("one of 32 at repeats 7", 7, -1);
+    if (code !== 5'd0) fail("one fire in 32 kept a bit at repeats 7");
+    pixel(0.0, 100.0, 0, 16, 1'b0);
+    search("16 of 32 at repeats 7", 7, -1);
+    if (code !== 5'd0) fail("16 of 32 kept a bit at repeats 7");
+    pixel(0.0, 100.0, 0, 17, 1'b0);
+    search("17 of 32 at repeats 7", 7, -1);
+    if (code !== 5'd31) fail("17 of 32 dropped a bit at repeats 7");
+
     // every repeats value on noisy pixels, with the periphery toggling its lines
     stir = 1'b1;
-    for (int count = 0; count < 6; count++) begin
+    for (int count = 0; count < 8; count++) begin
       pixel(offsets[count] + 17.0, steps[count], 30, -1, count[0]);
       search($sformatf("noisy pixel %0d", count), count, (count >= 3) ? 1 : -1);
     end

@@ -6,7 +6,7 @@ This page covers how `trim_search` (`rtl/trim_search.sv`) is verified, placed an
 
 `sh benches/logic/run.sh` (the `logic` bench of `signoff/duitra.toml`, or `make logic`) compiles the module with Icarus Verilog 13 (`iverilog -g2012`) and runs two zero-delay RTL simulations. It exits non-zero when either fails to compile or to print its result.
 
-The self-checking bench (`benches/logic/trim_search_tb.sv`) drives the controller with a behavioural channel of the same timing. Each pixel has its own threshold offset and code step, fires after 40 to 900 ns, and can add seeded Gaussian noise (`$dist_normal` with a fixed seed) or a stray hit 300 ns after inj falls. A reference model follows every clock of every search and compares code, clear, inj, busy and done with the slot plan, and any edge of clear or inj between clock edges during a search counts as a failure. It rebuilds the result from the hits that it saw at clock 100 and compares it with the controller's. Without noise, the result must also equal the highest code that fires. The cases are eight pixels with offsets from -1210 to 1475 e- and steps of 90 to 132 e-, both rails (codes 0 and 31), a stale hit from an idle test pulse and from the return step, hits 0.5 ns before and after the read, votes of one in two, two in four and three in four, noisy pixels (30 e- rms) at every repeats value from 0 to 5, within one code of the ideal from 8 injections a bit, start pulsed again during a search, reset asserted between clock edges in the middle of a search, test pulses and readout clears toggled at random times during searches, and the idle pass-through with the clock stopped and running. The Icarus reset test (`benches/logic/reset_tb.sv`) asserts reset with the clock stopped and every other input unknown, then checks every output bit at every clock through reset, release, a search cut by a second reset and a whole search, and once more idle with the clock stopped. Any X or Z counts.
+The self-checking bench (`benches/logic/trim_search_tb.sv`) drives the controller with a behavioural channel of the same timing. Each pixel has its own threshold offset and code step, fires after 40 to 900 ns, and can add seeded Gaussian noise (`$dist_normal` with a fixed seed) or a stray hit 300 ns after inj falls. A reference model follows every clock of every search and compares code, clear, inj, busy and done with the slot plan, and any edge of clear or inj between clock edges during a search counts as a failure. It rebuilds the result from the hits that it saw at clock 100 and compares it with the controller's. Without noise, the result must also equal the highest code that fires. The cases are eight pixels with offsets from -1210 to 1475 e- and steps of 90 to 132 e-, both rails (codes 0 and 31), a stale hit from an idle test pulse and from the return step, hits 0.5 ns before and after the read, votes of one in two, two in four and three in four, noisy pixels (30 e- rms) at every repeats value from 0 to 7, within one code of the ideal from 8 injections a bit, repeats 6 and 7 held to 32 injections a bit with a strict majority (a pixel firing up to code 20, and votes of 1, 16 and 17 in 32), start pulsed again during a search, reset asserted between clock edges in the middle of a search, test pulses and readout clears toggled at random times during searches, and the idle pass-through with the clock stopped and running. The Icarus reset test (`benches/logic/reset_tb.sv`) asserts reset with the clock stopped and every other input unknown, then checks every output bit at every clock through reset, release, a search cut by a second reset and a whole search, and once more idle with the clock stopped. Any X or Z counts.
 
 | Figure | Result | Limit |
 |---|---|---|
