@@ -9,7 +9,7 @@ import sys
 import numpy as np
 
 from measure import model_fit
-from measure.dispersion import ROWS as SAMPLE_ROWS, read_samples, sigma, value_records
+from measure.dispersion import ROWS as SAMPLE_ROWS, SAMPLE, read_samples, sigma, value_records
 from measure.enc import MeasureError, read_columns
 from measure.model_spice import compose, expand, run
 
@@ -20,6 +20,8 @@ LEAN_CHANNEL = {"cells/channel.spice": "benches/model_channel_lean.spice"}
 TRIALS = 50
 TARGET_E = 2000
 REPEATS = (0, 2, 5)
+HALF_RANGE_ROW = "trim_half_range"
+CODES_IN_HALF_RANGE = 15.5
 CARD = re.compile(r"^\s*\.model\s+(\S+)\s+(\S+)\s+(.*)$", re.IGNORECASE)
 BEGIN, END = "<!-- records begin -->", "<!-- records end -->"
 
@@ -53,14 +55,16 @@ def read_cards(path):
 
 
 def read_values(paths):
-    """ENC per corner and the trim search's samples per corner from signoff's values.csv files."""
+    """ENC per corner and the trim search's samples per corner, each with its half range, from
+    signoff's values.csv files."""
     enc = {}
     samples = {}
     for path in paths:
         has_samples = False
+        half_ranges = {}
         for number, record in value_records(path):
             has_samples = has_samples or record["row"] in SAMPLE_ROWS
-            if record["row"] != "enc":
+            if record["row"] not in ("enc", HALF_RANGE_ROW):
                 continue
             try:
                 value = float(record["value"])
@@ -68,7 +72,13 @@ def read_values(paths):
                 raise MeasureError(f"{path}:{number}: not a number: {record['value']!r}") from None
             if not math.isfinite(value):
                 raise MeasureError(f"{path}:{number}: not finite")
-            enc[record["where"]] = value
+            if record["row"] == "enc":
+                enc[record["where"]] = value
+                continue
+            match = SAMPLE.match(record["where"] or "")
+            if not match:
+                raise MeasureError(f"{path}:{number}: unreadable place {record['where']!r}")
+            half_ranges[(match["corner"], int(match["sample"]))] = value
         if not has_samples:
             continue
         for corner, kinds in read_samples(path).items():
@@ -76,23 +86,29 @@ def read_values(paths):
             for kind, values in kinds.items():
                 for index, value in values.items():
                     table.setdefault(index, {})[kind] = value
+            for index in table:
+                if (corner, index) in half_ranges:
+                    table[index]["half_range"] = half_ranges[(corner, index)]
     for corner, table in samples.items():
         for index, sample_values in table.items():
-            if len(sample_values) != len(SAMPLE_ROWS):
-                raise MeasureError(f"{corner} sample {index} lacks some of {', '.join(SAMPLE_ROWS)}")
+            if len(sample_values) != len(SAMPLE_ROWS) + 1:
+                raise MeasureError(f"{corner} sample {index} lacks some of {', '.join(SAMPLE_ROWS)}, {HALF_RANGE_ROW}")
     return enc, samples
 
 
-def step(sample, fallback):
-    """A sample's threshold step per code (e-), from its own search: the threshold moved from code
-    16 to the searched code. Within one code of 16 the corner's median stands in."""
-    codes = sample["code"] - 16
-    if abs(codes) < 2:
-        return fallback
-    value = (sample["after"] - sample["before"]) / codes
+def step(sample):
+    """A sample's threshold step per code (e-) from its half range, which the trim bench takes from
+    the thresholds at codes 16 and 31 and scales to 15.5 codes."""
+    value = sample["half_range"] / CODES_IN_HALF_RANGE
     if value <= 0:
         raise MeasureError("a sample's threshold falls as its code rises")
     return value
+
+
+def anchor(sample):
+    """A sample's threshold at code 16, carried down from its threshold at the searched code, which
+    the trim bench bisects in bins of 14 e-, by the sample's own step."""
+    return sample["after"] - (sample["code"] - 16) * step(sample)
 
 
 def search(threshold, lsb, repeats, noise, generator):
@@ -112,17 +128,13 @@ def search(threshold, lsb, repeats, noise, generator):
 def search_record(samples, noise, seed):
     """Trimmed thresholds of the model's search without noise, and with it for each repeats value
     in TRIALS seeded searches of every sample."""
-    steps = [step(s, None) for s in samples.values() if abs(s["code"] - 16) >= 2]
-    if not steps:
-        raise MeasureError("no sample moved two or more codes from 16")
-    fallback = float(np.median(steps))
     result = {"noiseless": [], "transistors": [s["after"] for s in samples.values()]}
     for repeats in REPEATS:
         result[repeats] = []
     for index in sorted(samples):
         sample = samples[index]
-        lsb = step(sample, fallback)
-        threshold = sample["before"]
+        lsb = step(sample)
+        threshold = anchor(sample)
         code = search(threshold, lsb, 0, 0.0, None)
         result["noiseless"].append(threshold + (code - 16) * lsb)
         for repeats in REPEATS:
@@ -386,19 +398,27 @@ def report(results, run_name):
                          f"| {fit['threshold_e']:.0f} | {fit['sigma_e']:.1f} |")
     searched = [corner for corner in corners if "search" in results[corner]]
     if searched:
-        lines += ["", f"Each noisy search is repeated with {TRIALS} seeds for every sample.", "",
+        lines += ["", f"Each noisy search is repeated with {TRIALS} seeds for every sample. The model's search "
+                  "starts from each sample's threshold at its searched code and its step per code, from the "
+                  "same run's trim bench, and injects exactly 2000 e-. Noise adds the increment in quadrature "
+                  "to the model's noiseless sigma, and a chip's figure is the transistors' trimmed sigma with "
+                  "that increment added in quadrature.", "",
                   "| Corner | Samples | Transistors, trimmed sigma (e-) | Model without noise (e-) | "
-                  + " | ".join(f"{2**r} per bit (e-)" for r in REPEATS) + " | "
-                  + " | ".join(f"Noise adds, {2**r} per bit (e-)" for r in REPEATS) + " |",
-                  "|---" * (4 + 2 * len(REPEATS)) + "|"]
+                  + " | ".join(f"Model, {2**r} per bit (e-)" for r in REPEATS) + " | "
+                  + " | ".join(f"Noise adds, {2**r} per bit (e-)" for r in REPEATS) + " | "
+                  + " | ".join(f"On a chip, {2**r} per bit (e-)" for r in REPEATS) + " |",
+                  "|---" * (4 + 3 * len(REPEATS)) + "|"]
         for corner in searched:
             record = results[corner]["search"]
             base = sigma(record["noiseless"])
+            transistors = sigma(record["transistors"])
             noisy = [sigma(record[r]) for r in REPEATS]
             added = [math.sqrt(max(value**2 - base**2, 0.0)) for value in noisy]
-            lines.append(f"| {corner} | {len(record['noiseless'])} | {sigma(record['transistors']):.1f} | {base:.1f} | "
+            chip = [math.hypot(transistors, value) for value in added]
+            lines.append(f"| {corner} | {len(record['noiseless'])} | {transistors:.1f} | {base:.1f} | "
                          + " | ".join(f"{value:.1f}" for value in noisy) + " | "
-                         + " | ".join(f"{value:.1f}" for value in added) + " |")
+                         + " | ".join(f"{value:.1f}" for value in added) + " | "
+                         + " | ".join(f"{value:.1f}" for value in chip) + " |")
     return "\n".join(lines) + "\n"
 
 

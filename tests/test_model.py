@@ -163,12 +163,31 @@ def test_search_lands_on_the_nearest_code_above():
 def test_search_record_from_values():
     enc, samples = model_records.read_values([os.path.join(CASES, "model_values.csv")])
     assert enc == {"fs_hot": 110.0}
-    # steps of 97 and 50 e- per code from the searches, and their median 73.5 at code 16
-    assert model_records.step(samples["fs_hot"][1], None) == pytest.approx(97.0)
-    assert model_records.step(samples["fs_hot"][3], 73.5) == 73.5
+    # steps of 100, 50 and 75 e- per code from the half ranges
+    assert model_records.step(samples["fs_hot"][1]) == pytest.approx(100.0)
+    assert model_records.step(samples["fs_hot"][2]) == pytest.approx(50.0)
+    # code 12 at 1912 e- carried up four steps of 100 e-, and code 19 at 1950 e- down three of 50 e-
+    assert model_records.anchor(samples["fs_hot"][1]) == pytest.approx(2312.0)
+    assert model_records.anchor(samples["fs_hot"][2]) == pytest.approx(1800.0)
     record = model_records.search_record(samples["fs_hot"], 0.0, 1)
-    assert record["noiseless"] == pytest.approx([1912, 1950, 1936.5])
+    # sample 3's threshold at its code lies over 2000 e-, so the ideal charge lands one code lower
+    assert record["noiseless"] == pytest.approx([1912, 1950, 1935])
+    assert record["transistors"] == pytest.approx([1912, 1950, 2010])
     assert record[0] == record["noiseless"]
+
+
+def test_search_record_needs_half_ranges(tmp_path):
+    values = tmp_path / "values.csv"
+    with open(os.path.join(CASES, "model_values.csv")) as handle:
+        lines = [line for line in handle if not line.startswith("trim_half_range,fs_hot sample 2,")]
+    values.write_text("".join(lines))
+    with pytest.raises(MeasureError):
+        model_records.read_values([str(values)])
+
+
+def test_falling_step_fails():
+    with pytest.raises(MeasureError):
+        model_records.step({"half_range": -775.0, "after": 1950.0, "code": 19})
 
 
 def test_values_garbled_and_missing_fail():

@@ -36,9 +36,12 @@ let lower = tune_peak - 0.015
 set bisect_low_v = "$&lower"
 set bisect_high_v = "$&upper"
 
-* bisect vth until mid code just fires on the same charge within the window
+* bisect vth until the held code just fires on the same charge within the window
+if $?tune_steps eq 0
+  set tune_steps = 5
+end
 set bisect_charge = 0
-set bisect_steps = 5
+set bisect_steps = $tune_steps
 .endc
 .include $ROOT/benches/include/bisect.spice
 .control

@@ -79,7 +79,7 @@ Every port is a vddd logic level. Clock numbers count 20 ns clocks from the star
 | clk | in | 50 MHz. It may be stopped while the controller is idle or in reset. |
 | rst_n | in | Active low. Assertion takes effect at once, with no clock. Release takes effect on the second rising clock edge after rst_n rises. |
 | start | in | A rising edge while idle begins a search, whose first slot starts on the second rising clock edge after start rises. A rising edge while busy is ignored, and a start held high through reset begins nothing. |
-| repeats[2:0] | in | 2^repeats injections per bit (1 to 32), sampled when the search begins. It may change during a search. |
+| repeats[2:0] | in | 2^repeats injections per bit (1 to 32), sampled when the search begins. Values 6 and 7 act as 5 (32 injections a bit, kept on 17 or more). It may change during a search. |
 | hit_q | in | The pixel's latched hit, asynchronous to clk. It passes a two-flop synchroniser whose first stage is held low while idle. |
 | test_inj | in | The periphery's test pulse. It drives inj while idle and is ignored while busy and in reset. |
 | read_clear | in | The periphery's readout clear. It drives clear while idle and is ignored while busy and in reset. |
@@ -104,7 +104,7 @@ hit_q        _____________....../-----------------------------------------------
                                  hit within 1 us    ^ read at clock 100, counted at 102
 ```
 
-A search takes 5 x 2^repeats slots, so 50 us with one injection per bit and 1.6 ms with 32. It ends on the clock edge that closes the last slot, where busy falls, done rises and code takes the result. From then on no register changes until the next start, whether or not the clock runs, and only the pass-through lines move.
+A search takes 5 x 2^repeats slots (at most 160), so 50 us with one injection per bit and 1.6 ms with 32. It ends on the clock edge that closes the last slot, where busy falls, done rises and code takes the result. From then on no register changes until the next start, whether or not the clock runs, and only the pass-through lines move.
 
 A hit still latched when a slot begins (from an earlier test pulse or from the return step of the previous slot) is cleared at clock 0. The latch sets at once if the pixel's hit is still high when clear falls, so start a search only once the pixel's last hit has ended, which can take several microseconds after a large charge.
 
@@ -121,7 +121,7 @@ The controller holds 43 flip-flops. All but the reset synchroniser are reset by 
 | slot | 5 | 0 | injection within the bit |
 | fired | 6 | 0 | injections of the bit that fired |
 | probe | 5 | 0 | one-hot bit on trial |
-| repeats_held | 3 | 0 | repeats sampled at start |
+| repeats_held | 3 | 0 | repeats sampled at start, 6 and 7 held as 5 |
 | code | 5 | 16 | trial code, then the result |
 | busy, done | 2 | 0 | status |
 | clear_slot, inj_slot | 2 | 1, 0 | pixel lines in a search |
