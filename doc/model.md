@@ -96,7 +96,7 @@ The records that CI does not run are made by `make model-records` from the last 
 - Linearity: the peak above the baseline for 0.1 to 10 fC, as the gain bench measures it (`benches/model_linearity.sp`).
 - Overload: the return within 10 mV after 1 to 10 fC with 100 pA, as the recovery bench measures it (`benches/model_overload.sp`).
 - S-curves: the global tune on the noiseless model, then 50 shots at each of nine charges about 2000 e- with a white input noise current (`benches/model_scurve.sp`, trrandom with a fixed seed, a new Gaussian value every 10 ns). The noise is sized so that the linearised model has the transistors' ENC at that corner, made as `measure/enc.py` makes it: integrated to 1 GHz at the decision node over the peak response per electron there. These runs use `benches/model_channel_lean.spice`, which leaves out the bias, injection and hit latch transistors and keeps the runs to seconds.
-- Trim search: for each sample of the sign-off run, the model's threshold starts at that sample's untrimmed threshold and moves by that sample's own step per code, from its searched code and its threshold after trim (the corner's median step where the search stayed within one code of 16). The search runs from the top bit, centred on 16, keeps a bit when more than half of 2^repeats injections of 2000 e- fired, and adds to each injection a Gaussian charge with the sigma of the model's S-curve, in 50 seeded searches for every sample. The table gives the model's noiseless dispersion beside the noisy ones and the transistors' own, and the increment that noise adds in quadrature, which is what this record measures.
+- Trim search: for each sample of the sign-off run, the model's threshold at the sample's searched code is the threshold that the trim bench bisected there (in 14 e- bins), and it moves by the sample's own step per code, its half range over 15.5 (the `trim_half_range` row, from the thresholds at codes 16 and 31). The untrimmed threshold is not used, because the trim bench bisects it in 100 e- bins. The search runs from the top bit, centred on 16, keeps a bit when more than half of 2^repeats injections of 2000 e- fired, and adds to each injection a Gaussian charge with the sigma of the model's S-curve, in 50 seeded searches for every sample. The table gives the model's noiseless dispersion beside the transistors' trimmed sigma (they differ by the injection capacitor's mismatch, which the model's exact 2000 e- leaves out, and by the 14 e- bins), the noisy ones, and the increment that noise adds in quadrature to the model's noiseless figure. The figure on a chip is the transistors' trimmed sigma with that increment added in quadrature.
 
 <!-- records begin -->
 
