@@ -52,13 +52,16 @@ while code < 32
   let code = code + 1
 end
 
-* steps in LSB of the end-point line
+* steps in LSB of the end-point line, each one printed by the code it reaches
 let lsb = (differential[31] - differential[0])/31
 let lowest = 1e9
 let highest = -1e9
 let code = 1
 while code < 32
   let step = (differential[code] - differential[code - 1])/lsb
+  let step_na = (differential[code] - differential[code - 1])*1e9
+  echo "step_lsb_$&code = $&step"
+  echo "step_na_$&code = $&step_na"
   if step < lowest
     let lowest = step
   end
@@ -67,9 +70,13 @@ while code < 32
   end
   let code = code + 1
 end
+
+* each step moves one unit from trim_p to trim_n, so the unit current is half the LSB
 let lsb_na = lsb*1e9
+let unit_na = lsb_na/2
 let total_spread = (vecmax(total) - vecmin(total))/lsb
 echo "lsb_na = $&lsb_na"
+echo "unit_na = $&unit_na"
 echo "min_step_lsb = $&lowest"
 echo "max_step_lsb = $&highest"
 echo "total_spread_lsb = $&total_spread"

@@ -7,74 +7,61 @@ import sys
 import gdstk
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from devices import STRIP, add, box, label, mos, mos_line, render, square, tap, via  # noqa: E402
+from devices import (CONTACT, MCON_SPACE, STRIP, add, bounds, box, centers, implants, label,  # noqa: E402
+                     mos, mos_line, render, square, tap, via)
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 OUTPUT = os.path.join(ROOT, "build", "gds", "trimdac.gds")
 PLOT = os.path.join(ROOT, "doc", "plots", "trimdac_layout.png")
 
-# Unit array
-UNIT_W = 1.12
-UNIT_L = 20.0
-UNIT_WIDTH = 2 * (STRIP + UNIT_L) + STRIP
-OUTER_GAP = 1.6
-ROW_PITCH = UNIT_W + 2.4
-ROW_TOP = UNIT_W + 2.25
+# Unit stripes
+# UNIT_L sets the unit current and must equal unit_length in cells/trimdac.spice.
+UNIT_L = 12.5
+UNIT_W = 0.6
+SEGMENTS = 3
+SLOT = 1.6
 TAP_SPACE = 0.4
-TAP_AFTER = (4, 8, 12, 17)
+PLATE_CONTACT = 0.5
 
-# Steering switches, one pair a unit above its drain
-# The pair packs inwards from the trim_n strip, which stays under its metal 3 line, so no strip carries
-# spare diffusion. Its gate contacts move apart to keep poly and npc spacing at this short pitch.
+# Tap islands between the stripes at every series node
+# A stripe is longer than the 15 um that Magic's latch-up rule allows between n-diffusion and a p-tap.
+ISLAND = 0.41
+ISLAND_GAP = 0.8
+
+# Steering switches, one pair above each unit drain
 SWITCH_W = 0.42
 SWITCH_L = 0.15
 SWITCH_PITCH = STRIP + SWITCH_L
 HEAD_SHIFT = 0.13
-SWITCH_Y = UNIT_W + 0.95
-JOG_DROP = 0.3
+BAND_GAP = 0.9
 
-# Trim and shield lines step by the pitch that the unit drains keep from the centre
-LINE_PITCH = 0.79
+# Trim lines on met2 between the unit drains and the switches, with a vss shield between them
+TRIM_P_DROP = 0.25
+SHIELD_DROP = 0.67
+TRIM_N_DROP = 1.09
+TRIM_WIDTH = 0.2
 
-# Vertical lines on metal 3, offsets from the array centre
-TRIM_WIDTH = 0.3
-SHIELD_WIDTH = 0.3
-CODE_WIDTH = 0.3
-CODE_FIRST = 3.8
-CODE_PITCH = 0.8
-SHIELD_INNER = LINE_PITCH
-SHIELD_OUTER = 3.0
+# Code lines on met3 above the switch tap row
+CODE_SPACE = 0.5
+CODE_PITCH = 0.65
+CODE_WIDTH = 0.34
+RISER_WIDTH = 0.2
 
-# Gate shields on met2 under each code bundle
-GATE_SHIELD_INNER = 2.5
-GATE_SHIELD_MARGIN = 1.5
+# Inverter slices above the code lines, two slots wide, with their risers midway between the gate risers
+SLICE_SLOTS = 2
 
-# Common-centroid plan from the bottom row, left and right core columns ("d" is a dummy)
-PLAN = ["44", "32", "44", "33", "44", "23", "44", "01",
-        "1d", "44", "32", "44", "33", "44", "23", "44"]
-
-# Code joins below the array and the inverters under them
-JOIN_PITCH = 0.8
-SLICE = 6.0
-SLICE_OFFSET = 11.0
+# Common-centroid plan from left to right ("d" is a dummy)
+PLAN = "d" + "4342434143424340" + "d434243414342434" + "d"
 
 
 def check_plan():
-    centre_row = (len(PLAN) - 1) / 2
+    core = PLAN[1:-1]
+    centre = (len(core) - 1) / 2
     for bit in "1234":
-        cells = [(column - 0.5, row - centre_row) for row, pair in enumerate(PLAN)
-                 for column, name in enumerate(pair) if name == bit]
-        assert len(cells) == 2 ** int(bit), f"bit {bit} has {len(cells)} units"
-        assert abs(sum(c for c, _ in cells)) < 1e-9 and abs(sum(r for _, r in cells)) < 1e-9, f"bit {bit} off centre"
-
-
-def code_order(bits):
-    """Bundle lines from the centre outwards, each inverted code just inside its code, so the p-side stub ends first."""
-    return [name for bit in bits for name in (f"code{bit}_bar", f"code{bit}")]
-
-
-def side_bits(column):
-    return sorted({pair[column] for pair in PLAN if pair[column] != "d"}, reverse=True)
+        slots = [index for index, name in enumerate(core) if name == bit]
+        assert len(slots) == 2 ** int(bit), f"bit {bit} has {len(slots)} units"
+        assert abs(sum(slot - centre for slot in slots)) < 1e-9, f"bit {bit} off centre"
+    assert core.count("0") == 1 and PLAN.count("d") == 3
 
 
 def vertical(cell, layer, x, y0, y1, width):
@@ -85,281 +72,215 @@ def horizontal(cell, layer, y, x0, x1, width):
     return add(cell, layer, box(x0, y - width / 2, x1, y + width / 2))
 
 
-def tie(cell, unit):
-    """Tie a dummy's strips and gate together on met1."""
-    gate = unit.gates[0]
-    for strip in unit.strips:
-        add(cell, "met1", box(strip.x0, strip.y1 - 0.01, strip.x1, gate.y0 + 0.01))
-    add(cell, "met1", box(unit.strips[0].x0, gate.y0, unit.strips[-1].x1, gate.y1))
+def land(cell, x, y):
+    """Land a met2 riser on a met3 line that passes over (x, y), with the narrow met2 enclosure across the riser."""
+    add(cell, "via2", square(x, y, 0.2))
+    add(cell, "met2", box(x - 0.14, y - 0.185, x + 0.14, y + 0.185))
 
 
-def stack_rows():
-    """Return the base of every array row and the bottom of every tap row."""
-    taps, bases = [0.0], []
-    y = 0.41 + TAP_SPACE
-    for row in range(len(PLAN) + 2):
-        bases.append(y)
-        if row in TAP_AFTER:
-            taps.append(y + ROW_TOP)
-            y = taps[-1] + 0.41 + TAP_SPACE
-        else:
-            y += ROW_PITCH
-    return bases, taps
+def contact_row(cell, x, y, metal):
+    """Contact a stripe across its width at height y; returns the li and, with metal, the met1."""
+    cuts = [add(cell, "licon", square(cx, y, CONTACT))
+            for cx in centers(x - UNIT_W / 2 + 0.04, x + UNIT_W / 2 - 0.04, CONTACT, CONTACT)]
+    li = add(cell, "li", bounds(cuts).grow(0.08, 0))
+    if not metal:
+        return li, None
+    mcons = [add(cell, "mcon", square(cx, li.cy, CONTACT)) for cx in centers(li.x0, li.x1, CONTACT, MCON_SPACE)]
+    return li, add(cell, "met1", bounds(mcons).grow(0.06, 0.03))
 
 
 def draw_array(cell):
-    """Draw the unit array with its dummy ring, taps, vss and vbn buses. Returns the layout anchors."""
-    left = 0.0
-    core_left = left + UNIT_WIDTH + OUTER_GAP
-    core_right = core_left + UNIT_WIDTH + 2 * LINE_PITCH - STRIP
-    columns = [left, core_left, core_right, core_right + UNIT_WIDTH + OUTER_GAP]
-    right = columns[-1] + UNIT_WIDTH
-    centre = (core_left + UNIT_WIDTH + core_right) / 2
-    bases, taps = stack_rows()
-    tap_y = [bottom + 0.205 for bottom in taps]
+    """Draw the unit stripes under their gate plates, the taps and the vbn_disc contacts. Returns the anchors."""
+    xs = [PLATE_CONTACT + 0.7 + index * SLOT for index in range(len(PLAN))]
+    left, right = xs[0] - UNIT_W / 2, xs[-1] + UNIT_W / 2
+    heights = [STRIP] + [ISLAND_GAP] * (SEGMENTS - 1) + [STRIP]
+    strips = [0.41 + TAP_SPACE + sum(heights[:level]) + level * UNIT_L for level in range(SEGMENTS + 1)]
+    middles = [y + height / 2 for y, height in zip(strips, heights)]
+    top = strips[-1] + STRIP
 
-    # Place two vss buses and the vbn bus in each outer gap
-    vss_x = [UNIT_WIDTH - STRIP / 2, core_left + STRIP / 2,
-             core_right + UNIT_WIDTH - STRIP / 2, columns[3] + STRIP / 2]
-    vbn_x = [(UNIT_WIDTH + core_left) / 2, (core_right + UNIT_WIDTH + columns[3]) / 2]
+    # Draw stripes with a contact row at each end and series node
+    drains = {}
+    for index, (x, name) in enumerate(zip(xs, PLAN)):
+        implants(cell, "nfet_01v8", add(cell, "diff", box(x - UNIT_W / 2, strips[0], x + UNIT_W / 2, top)))
+        rows = [contact_row(cell, x, y, metal=level == 0)[0] for level, y in enumerate(middles)]
+        if name == "d":
+            # Tie a dummy's rows to its source on li, which shorts its devices
+            vertical(cell, "li", x, rows[0].y0, rows[-1].y1, 0.17)
+        else:
+            drains[index] = rows[-1]
 
-    # Draw tap rows
-    for bottom in taps:
-        tap(cell, "p", left - 0.5, bottom, right + 0.5, bottom + 0.41)
+    # Draw one gate plate a segment across every stripe
+    contact_x = left - PLATE_CONTACT
+    plates = [add(cell, "poly", box(contact_x - 0.165, y + height, right + 0.13, y + height + UNIT_L))
+              for y, height in zip(strips[:-1], heights)]
 
-    # Draw units
-    units = {}
-    rows = len(bases)
-    for row, base in enumerate(bases):
-        plan = PLAN[row - 1] if 0 < row < rows - 1 else "dd"
-        names = ["d", plan[0], plan[1], "d"]
-        for column, (x, name) in enumerate(zip(columns, names)):
-            unit = mos(cell, "nfet_01v8", UNIT_W, UNIT_L, fingers=2, x=x, y=base, gate="top")
-            outer = unit.strips[2] if column in (0, 2) else unit.strips[0]
-            via(cell, outer.cx, base + 0.5, "met1", "met2")
-            if name == "d":
-                tie(cell, unit)
-                continue
-            units[(row, column)] = (name, unit)
+    # Contact the plates at the left end
+    for plate in plates:
+        cuts = [add(cell, "licon", square(contact_x, cy, CONTACT))
+                for cy in centers(plate.y0 + 0.3, plate.y1 - 0.3, CONTACT, 0.5)]
+        add(cell, "npc", bounds(cuts).grow(0.1))
+        add(cell, "li", bounds(cuts).grow(0.08))
+        for cut in cuts:
+            add(cell, "mcon", cut)
+    bus = add(cell, "met1", box(contact_x - 0.145, plates[0].y0 + 0.2, contact_x + 0.145, plates[-1].y1 - 0.2))
+    label(cell, "met1", "vbn_disc", contact_x, bus.cy)
 
-            # Feed the gate from the vbn bus of its own side
-            gate = unit.gates[0]
-            bus = vbn_x[0] if column == 1 else vbn_x[1]
-            near = gate.x0 if column == 1 else gate.x1
-            add(cell, "met1", box(bus, gate.y0, near, gate.y1))
-            via(cell, bus, gate.cy, "met1", "met2")
+    # Tie the sources to the bottom tap row
+    bottom = tap(cell, "p", left, 0.0, right, 0.41)
+    add(cell, "met1", box(left + 0.1, bottom.metal.y0, right - 0.1, strips[0] + STRIP - 0.03))
+    label(cell, "met1", "vss", xs[1], bottom.metal.cy)
 
-    # Run vss buses over the taps
-    for x in vss_x:
-        vertical(cell, "met2", x, tap_y[0] - 0.25, tap_y[-1] + 0.25, 0.5)
-        for y in tap_y:
-            via(cell, x, y, "met1", "met2")
-
-    # Run vbn buses up to their join above the top tap
-    join_y = tap_y[-1] + 0.7
-    for x in vbn_x:
-        vertical(cell, "met2", x, bases[1], join_y + 0.15, 0.4)
-    horizontal(cell, "met2", join_y, vbn_x[0] - 0.2, vbn_x[1] + 0.2, 0.3)
-    label(cell, "met2", "vbn_disc", centre, join_y)
-    return {"bases": bases, "tap_y": tap_y, "centre": centre, "units": units}
-
-
-def drop(cell, x, y, bottom):
-    """Stack vias from bottom up to a trim line on metal 3 that passes over (x, y).
-
-    The metal 3 pad stays at its enclosure, because the line meets the minimum area.
-    """
-    via(cell, x, y, bottom, "met2")
-    add(cell, "via2", square(x, y, 0.2))
-    add(cell, "met2", square(x, y, 0.37))
-    add(cell, "met3", square(x, y, 0.33))
-
-
-def switch_pair(cell, centre, sign, y):
-    """Draw one unit's switch pair on the side of the centre line given by sign.
-
-    Returns the trim_p, drain and trim_n strips and the n-side and p-side gates.
-    """
-    outer = 2 * LINE_PITCH
-    strips = sorted(centre + sign * (outer - index * SWITCH_PITCH) for index in range(3))
-
-    # Place each finger between two strips, the n-side contact outwards and the p-side one inwards
-    fingers = []
-    for index, shift in ((1, HEAD_SHIFT), (2, -HEAD_SHIFT)):
-        inner = outer - index * SWITCH_PITCH + STRIP / 2
-        edges = (centre + sign * inner, centre + sign * (inner + SWITCH_L))
-        fingers.append((min(edges), SWITCH_L, centre + sign * (inner + SWITCH_L / 2 + shift)))
-    line = mos_line(cell, "nfet_01v8", SWITCH_W, strips, fingers, y=y, gate="top",
-                    li_only=(0, 1) if sign > 0 else (1, 2))
-    trim_p, drain, trim_n = line.strips if sign > 0 else line.strips[::-1]
-    gate_n, gate_p = line.gates
-    return trim_p, drain, trim_n, gate_n, gate_p
+    # Place tap islands between the stripes at each series node
+    for y in middles[1:-1]:
+        islands = [tap(cell, "p", x + SLOT / 2 - ISLAND / 2, y - ISLAND / 2, x + SLOT / 2 + ISLAND / 2, y + ISLAND / 2)
+                   for x in xs]
+        horizontal(cell, "met1", y, islands[0].metal.x0, right + 1.1, 0.29)
+    return {"xs": xs, "top": top, "drains": drains, "right": right, "bottom": bottom}
 
 
 def draw_switches(cell, anchors):
-    """Draw each unit's switch pair above its drain and the trim, shield and code lines over the array."""
-    centre, bases, tap_y = anchors["centre"], anchors["bases"], anchors["tap_y"]
-    bundles = {1: code_order(side_bits(0)), 2: code_order(side_bits(1))}
-    code_x = {}
-    for column, sign in ((1, -1), (2, 1)):
-        for index, name in enumerate(bundles[column]):
-            code_x[(column, name)] = centre + sign * (CODE_FIRST + index * CODE_PITCH)
-    reach = {key: -1e9 for key in code_x}
-    trim_bottom = bases[1] + UNIT_W + 0.6
-    trim_top = bases[-2] + SWITCH_Y + SWITCH_W
+    """Draw each unit's switch pair above its drain, the trim lines under the pairs and a tap row over them."""
+    xs, drains, right = anchors["xs"], anchors["drains"], anchors["right"]
+    band = anchors["top"] + BAND_GAP
+    trim_p_y, trim_n_y = band - TRIM_P_DROP, band - TRIM_N_DROP
+    heads = {}
 
-    # Draw switches and stubs row by row
-    for row in range(1, len(bases) - 1):
-        base = bases[row]
-        y = base + SWITCH_Y
-        for column, sign in ((1, -1), (2, 1)):
-            # Shield the unit gates under the code bundle
-            # Code lines over the gates would kick vbn_disc, which also biases the discriminator, at every code change.
-            near = centre + sign * GATE_SHIELD_INNER
-            far = centre + sign * (CODE_FIRST + (len(bundles[column]) - 1) * CODE_PITCH + GATE_SHIELD_MARGIN)
-            add(cell, "met2", box(near, base - 0.25, far, base + UNIT_W + 1.45))
-            via(cell, centre + sign * SHIELD_OUTER, base + 0.8, "met2", "met3")
+    # Draw one pair a unit, its trim_p strip on the left and its trim_n strip on the right
+    for index, drain in drains.items():
+        x = xs[index]
+        fingers = [(x - SWITCH_PITCH + STRIP / 2, SWITCH_L, x - SWITCH_PITCH / 2 - HEAD_SHIFT),
+                   (x + STRIP / 2, SWITCH_L, x + SWITCH_PITCH / 2 + HEAD_SHIFT)]
+        line = mos_line(cell, "nfet_01v8", SWITCH_W, [x - SWITCH_PITCH, x, x + SWITCH_PITCH], fingers,
+                        y=band, gate="top", li_only=(1,))
+        trim_p_strip, drain_strip, trim_n_strip = line.strips
+        heads[index] = line.gates
 
-            # Guard the gate stubs from the gate bar below
-            add(cell, "met1", box(near, base + UNIT_W + 1.18, far, base + UNIT_W + 1.43))
-            for x in (near + sign * 0.3, far - sign * 0.3):
-                via(cell, x, base + UNIT_W + 1.305, "met1", "met2")
+        # Join the unit drain to the pair's drain strip on li
+        vertical(cell, "li", x, drain.y0, drain_strip.y0 + 0.1, 0.17)
 
-            if (row, column) not in anchors["units"]:
-                continue
-            bit, unit = anchors["units"][(row, column)]
-            drain = unit.strips[2] if column == 1 else unit.strips[0]
+        # Drop the trim strips to their lines
+        for strip, y in ((trim_p_strip, trim_p_y), (trim_n_strip, trim_n_y)):
+            add(cell, "met1", box(strip.x0, y, strip.x1, strip.y0 + 0.01))
+            via(cell, strip.cx, y, "met1", "met2")
 
-            # Place the pair beside the unit drain
-            trim_p_strip, drain_strip, trim_n_strip, gate_n, gate_p = switch_pair(cell, centre, sign, y)
+    # Cover the band and the stripe ends with one implant, since they sit closer than the implant spacing
+    add(cell, "nsdm", box(xs[0] - UNIT_W / 2 - 0.125, anchors["top"], right + 0.125, band + SWITCH_W + 0.125))
 
-            # Join the unit drain to the switches' drain strip on li, jogging under the trim_p strip
-            # The drain strip carries no metal 1, which would couple it to the trim_n strip beside it.
-            jog = y - JOG_DROP
-            vertical(cell, "li", drain.cx, drain.y1 - 0.1, jog + 0.085, 0.17)
-            horizontal(cell, "li", jog, min(drain.cx, drain_strip.cx) - 0.085,
-                       max(drain.cx, drain_strip.cx) + 0.085, 0.17)
-            vertical(cell, "li", drain_strip.cx, jog - 0.085, drain_strip.y0 + 0.1, 0.17)
+    # Run the trim lines and their shield out to the right edge
+    first = xs[min(drains)] - SWITCH_PITCH - 0.16
+    horizontal(cell, "met2", trim_p_y, first, right + 1.4, TRIM_WIDTH)
+    horizontal(cell, "met2", trim_n_y, first, right + 1.4, TRIM_WIDTH)
+    horizontal(cell, "met2", band - SHIELD_DROP, first, right + 1.0, TRIM_WIDTH)
+    via(cell, right + 0.9, band - SHIELD_DROP, "met1", "met2")
+    label(cell, "met2", "trim_p", right + 1.2, trim_p_y)
+    label(cell, "met2", "trim_n", right + 1.2, trim_n_y)
 
-            # Drop the trim lines onto their strips, trim_p through an li bridge to the centre line
-            # A metal 1 bridge would couple trim_p to the trim_n strip, with no drain metal between them.
-            drop(cell, trim_n_strip.cx, trim_n_strip.cy, "met1")
-            horizontal(cell, "li", trim_p_strip.cy, centre, trim_p_strip.cx, 0.17)
-            drop(cell, centre, trim_p_strip.cy, "li")
-
-            # Take the n-side gate out on met1 and the p-side gate on met2
-            target_n = code_x[(column, f"code{bit}")]
-            target_p = code_x[(column, f"code{bit}_bar")]
-            horizontal(cell, "met1", gate_n.cy, target_n, gate_n.cx, 0.23)
-            via(cell, target_n, gate_n.cy, "met1", "met3")
-            via(cell, gate_p.cx, gate_p.cy, "met1", "met2")
-            horizontal(cell, "met2", gate_p.cy, target_p, gate_p.cx, 0.2)
-            via(cell, target_p, gate_p.cy, "met2", "met3")
-            for name in (f"code{bit}", f"code{bit}_bar"):
-                reach[(column, name)] = max(reach[(column, name)], gate_n.cy)
-
-    # Run trim lines and shields
-    join_y = bases[0] + UNIT_W + 1.5
-    for sign in (-1, 1):
-        vertical(cell, "met3", centre + sign * 2 * LINE_PITCH, join_y, trim_top, TRIM_WIDTH)
-        vertical(cell, "met3", centre + sign * SHIELD_INNER, trim_bottom, tap_y[-1] + 0.25, SHIELD_WIDTH)
-        vertical(cell, "met3", centre + sign * SHIELD_OUTER, tap_y[0] - 0.25, tap_y[-1] + 0.25, SHIELD_WIDTH)
-        for y in tap_y:
-            via(cell, centre + sign * SHIELD_OUTER, y, "met1", "met3")
-            if y > trim_bottom:
-                via(cell, centre + sign * SHIELD_INNER, y, "met1", "met3")
-    horizontal(cell, "met3", join_y, centre - 2 * LINE_PITCH - TRIM_WIDTH / 2,
-               centre + 2 * LINE_PITCH + TRIM_WIDTH / 2, TRIM_WIDTH)
-    label(cell, "met3", "trim_n", centre, join_y)
-    vertical(cell, "met3", centre, trim_bottom, tap_y[-1] + 0.25, TRIM_WIDTH)
-    label(cell, "met3", "trim_p", centre, tap_y[-1])
-    return code_x, reach
+    # Tap the switches from a row above their gate contacts
+    head_top = max(gate.y1 for pair in heads.values() for gate in pair)
+    upper = tap(cell, "p", xs[0] - UNIT_W / 2, head_top + 0.35, right, head_top + 0.76)
+    return heads, upper
 
 
-def draw_periphery(cell, anchors, code_x, reach):
-    """Draw the code inverters below the array and join every code line to both bundles."""
-    centre, tap_y = anchors["centre"], anchors["tap_y"]
-    names = [f"code{bit}{suffix}" for bit in range(4, -1, -1) for suffix in ("", "_bar")]
-    join_y = {name: tap_y[0] - 1.0 - index * JOIN_PITCH for index, name in enumerate(names)}
+def draw_codes(cell, anchors, heads, upper):
+    """Draw the code lines, the inverter slices above them, and the risers from every switch gate."""
+    xs = anchors["xs"]
+    names = [f"code{bit}{suffix}" for bit in range(4, -1, -1) for suffix in ("_bar", "")]
+    line_y = {name: upper.metal.y1 + CODE_SPACE + index * CODE_PITCH for index, name in enumerate(names)}
+    reach = {name: [] for name in names}
 
-    # Bring each bundle line down to its join
-    for (column, name), x in code_x.items():
-        vertical(cell, "met3", x, join_y[name] - 0.15, reach[(column, name)] + 0.25, CODE_WIDTH)
-        via(cell, x, join_y[name], "met3", "met4")
+    # Raise every switch gate to its code line
+    for index, (gate_p, gate_n) in heads.items():
+        bit = PLAN[index]
+        for gate, name in ((gate_p, f"code{bit}_bar"), (gate_n, f"code{bit}")):
+            via(cell, gate.cx, gate.cy, "met1", "met2")
+            vertical(cell, "met2", gate.cx, gate.cy, line_y[name] + 0.1, RISER_WIDTH)
+            land(cell, gate.cx, line_y[name])
+            reach[name].append(gate.cx)
 
-    # Place one inverter a bit below the joins
-    origin = centre + SLICE_OFFSET
-    y0 = join_y[names[-1]] - 4.0
-    end = origin + 5 * SLICE
-    ptap = tap(cell, "p", origin - 1.5, y0 + 2.6, end + 0.5, y0 + 3.01)
-    ntap = tap(cell, "n", origin - 0.5, y0 - 2.6, end + 0.5, y0 - 2.19)
-    add(cell, "nwell", box(origin - 0.8, y0 - 2.85, end + 0.8, y0 - 0.65))
-    risers = {}
+    # Place the slices above the code lines, the last one over the last unit
+    last = max(heads)
+    inputs = [xs[last - SLICE_SLOTS * (4 - index) - 1] + SLOT / 2 for index in range(5)]
+    left, right = inputs[0] - 0.5, inputs[-1] + SLICE_SLOTS * SLOT - 0.2
+    base = max(line_y.values()) + 0.6
+    nfet_y = base + 0.91
+    pfet_y = nfet_y + 1.25
+    ptap = tap(cell, "p", left, base, right, base + 0.41)
+    ntap = tap(cell, "n", left, pfet_y + 1.44, right, pfet_y + 1.85)
+    add(cell, "nwell", box(left - 0.2, pfet_y - 0.2, right + 0.2, ntap.outline.y1))
+    top = ntap.outline.y1 + 0.3
 
     # Draw each slice
-    # The inverter's pfet sits 0.83 um under its nfet, so their gate bars coincide in one poly contact.
-    for index, bit in enumerate(range(4, -1, -1)):
-        x = origin + index * SLICE
-        inverter_n = mos(cell, "nfet_01v8", 0.42, 0.15, x=x + 1.0, y=y0, gate="bottom")
-        inverter_p = mos(cell, "pfet_01v8", 0.84, 0.15, x=x + 1.0, y=y0 - 1.67, gate="top")
+    # The pfet sits 0.83 um above the nfet, so their gate bars coincide in one poly contact.
+    for bit, x in zip(range(4, -1, -1), inputs):
+        inverter_n = mos(cell, "nfet_01v8", 0.42, 0.15, x=x + 0.6, y=nfet_y, gate="top")
+        inverter_p = mos(cell, "pfet_01v8", 0.84, 0.15, x=x + 0.6, y=pfet_y, gate="bottom")
 
         # Supply the inverter
         source = inverter_n.strips[0]
-        add(cell, "met1", box(source.x0, source.y1 - 0.01, source.x1, ptap.metal.cy))
+        add(cell, "met1", box(source.x0, ptap.metal.cy, source.x1, source.y0 + 0.01))
         source = inverter_p.strips[0]
-        add(cell, "met1", box(source.x0, ntap.metal.cy, source.x1, source.y0 + 0.01))
+        add(cell, "met1", box(source.x0, source.y1 - 0.01, source.x1, ntap.metal.cy))
 
-        # Route the code input from the bottom edge to the gate and up to its join
+        # Route the code input from the top edge to the gate and down to its line
         gate = inverter_n.gates[0]
-        add(cell, "met1", box(x + 0.4, gate.y0, gate.x1, gate.y1))
-        via(cell, x + 0.4, gate.cy, "met1", "met2")
-        bottom = y0 - 3.2
-        vertical(cell, "met2", x + 0.4, bottom, join_y[f"code{bit}"], 0.3)
-        label(cell, "met2", f"code{bit}", x + 0.4, bottom + 0.15)
-        risers[f"code{bit}"] = x + 0.4
+        add(cell, "met1", box(x, gate.y0, gate.x1, gate.y1))
+        via(cell, x, gate.cy, "met1", "met2")
+        vertical(cell, "met2", x, line_y[f"code{bit}"] - 0.1, top, RISER_WIDTH)
+        land(cell, x, line_y[f"code{bit}"])
+        label(cell, "met2", f"code{bit}", x, top - 0.15)
+        reach[f"code{bit}"].append(x)
 
-        # Join the drains and take the inverted code up to its join
+        # Join the drains and take the inverted code down to its line, one slot to the right
         drain_n, drain_p = inverter_n.strips[1], inverter_p.strips[1]
+        output = x + SLOT
         via(cell, drain_n.cx, drain_n.cy, "met1", "met2")
         via(cell, drain_p.cx, drain_p.cy, "met1", "met2")
-        vertical(cell, "met2", drain_n.cx, drain_p.cy, join_y[f"code{bit}_bar"], 0.3)
-        risers[f"code{bit}_bar"] = drain_n.cx
+        vertical(cell, "met2", drain_n.cx, drain_n.cy - 0.16, drain_p.cy, 0.3)
+        horizontal(cell, "met2", drain_n.cy, drain_n.cx, output + 0.1, 0.3)
+        vertical(cell, "met2", output, line_y[f"code{bit}_bar"] - 0.1, drain_n.cy, RISER_WIDTH)
+        land(cell, output, line_y[f"code{bit}_bar"])
+        reach[f"code{bit}_bar"].append(output)
 
-    # Join bundles and risers on met4
-    for name, y in join_y.items():
-        xs = [x for (column, line), x in code_x.items() if line == name] + [risers[name]]
-        via(cell, risers[name], y, "met2", "met4")
-        horizontal(cell, "met4", y, min(xs) - 0.15, max(xs) + 0.15, 0.3)
+    # Run each code line over its risers
+    for name, y in line_y.items():
+        horizontal(cell, "met3", y, min(reach[name]) - 0.2, max(reach[name]) + 0.2, CODE_WIDTH)
 
-    # Tie the periphery ground to the array
-    for x in (origin - 1.0, end - 0.3):
-        add(cell, "met1", box(x - 0.2, ptap.metal.cy, x + 0.2, tap_y[0]))
+    # Shield the code lines from the array with a vss plate on met1
+    # Without it their fringe reaches the gate plates, and every code edge kicks vbn_disc.
+    add(cell, "met1", box(upper.metal.x0, upper.metal.y0, anchors["right"] + 0.1, ptap.metal.y0 - 0.3))
+
+    # Tie the tap rows together at the right edge
+    x = anchors["right"] + 0.9
+    add(cell, "met1", box(x - 0.2, anchors["bottom"].metal.y0, x + 0.2, ptap.metal.y1))
+    for row in (anchors["bottom"], upper, ptap):
+        add(cell, "met1", box(row.metal.x1 - 0.1, row.metal.y0, x + 0.2, row.metal.y1))
     label(cell, "met1", "vddd", ntap.metal.x0 + 0.2, ntap.metal.cy)
-    label(cell, "met1", "vss", ptap.metal.x0 + 0.2, ptap.metal.cy)
 
 
 def main():
     parser = argparse.ArgumentParser(description="Draw the trim DAC")
     parser.add_argument("--png", action="store_true", help="also render doc/plots/trimdac_layout.png")
+    parser.add_argument("--out", default=OUTPUT, help="GDS file to write (default build/gds/trimdac.gds)")
     arguments = parser.parse_args()
 
     check_plan()
     library = gdstk.Library("trimdac")
     cell = library.new_cell("trimdac")
-    print("trimdac: unit array")
+    print("trimdac: unit stripes and gate plates")
     anchors = draw_array(cell)
-    print("trimdac: switches, trim lines and code bundles")
-    code_x, reach = draw_switches(cell, anchors)
-    print("trimdac: inverters and code joins")
-    draw_periphery(cell, anchors, code_x, reach)
+    print("trimdac: switches and trim lines")
+    heads, upper = draw_switches(cell, anchors)
+    print("trimdac: code lines and inverters")
+    draw_codes(cell, anchors, heads, upper)
 
-    os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
-    library.write_gds(OUTPUT)
-    outline = cell.bounding_box()
-    print(f"trimdac: wrote {os.path.relpath(OUTPUT, ROOT)}, "
-          f"{outline[1][0] - outline[0][0]:.1f} x {outline[1][1] - outline[0][1]:.1f} um")
+    output = os.path.abspath(arguments.out)
+    os.makedirs(os.path.dirname(output), exist_ok=True)
+    library.write_gds(output)
+    (x0, y0), (x1, y1) = cell.bounding_box()
+    print(f"trimdac: wrote {os.path.relpath(output, ROOT)}, {x1 - x0:.1f} x {y1 - y0:.1f} um "
+          f"({(x1 - x0) * (y1 - y0):.0f} um2)")
     if arguments.png:
-        render(OUTPUT, PLOT)
+        render(output, PLOT)
         print(f"trimdac: wrote {os.path.relpath(PLOT, ROOT)}")
 
 

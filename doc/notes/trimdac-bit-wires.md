@@ -7,3 +7,5 @@ A bit wire is switched onto trim_n or trim_p with its bit, so the capacitance of
 Every unit now has its own switch pair at its drain, and trim_n and trim_p run on metal 3 over the switches with vss lines between them and beside the code lines. A unit's drain node is a short li jog and its own diffusion strip in the switch pair. In `build/extracted/trimdac.spice` from `signoff extract signoff/trimdac.toml trimdac`, trim_n has 27.5 fF of wiring and trim_p 16.1 fF, with 0.87 fF between them. A one-point AC analysis of the extracted DAC alone at tt gives trim_n 37.7 fF in all at code 0 and 102.7 fF at code 31, which grows in step with the code and only scales the LSB slightly. The channel's trim bench with this layout and short switches gives 20.7 to 27.9 e- of trimmed dispersion over the four corners (see the README's results).
 
 The units were later widened to 1.12 um (see trimdac-range-coverage.md), which put trim_n's wiring at 28.2 fF and trim_p's at 16.5 fF.
+
+The stripe layout of trimdac-unit-size.md keeps a switch pair at every unit drain, with the drain joined on li. Its trim wiring is in trimdac-trim-line-coupling.md.

@@ -5,3 +5,5 @@ With a single nfet_01v8 w=0.5 l=20 unit (18.6 nA at tt, 0.58 uA full scale), the
 The unit was lowered to 16.7 nA (two w=1 l=20 devices in series, 0.52 uA full scale, 0.26 of the tail). With the final 40/1 pair the half range is 20.1 mV at ss_cold, 21.1 mV at tt and 22.3 mV at ff_hot (`trip_*.sp`, schematic), which keeps the 18 mV needed at the cold corner with an LSB of 1.30 mV there and 1.44 mV at ff_hot.
 
 The unit was later widened to 1.12 um, 18.7 nA at tt, to hold three sigma of the untrimmed spread that the drawn DAC brings (see trimdac-range-coverage.md).
+
+The unit was later cut to 11.0 nA at tt (see trimdac-unit-size.md), for a smaller LSB once the untrimmed spread shrinks.

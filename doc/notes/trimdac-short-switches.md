@@ -7,3 +7,5 @@ The pair now packs inwards from the trim_n strip, which stays under its metal 3 
 The drain strip and its jog now stay on li, and the trim_p strip reaches the centre line through an li bridge. The via stacks onto the metal 3 trim lines keep a pad of only 0.33 um, because the line already meets the minimum area. trim_n's wiring is 27.5 fF and trim_p's 16.1 fF, with 0.87 fF between them. The same .ac run on the extracted DAC gives 37.7 fF on trim_n at code 0 and 102.7 fF at code 31, against 38.0 and 142.1 fF with the long switches, so trim_n's load grows by 2.1 fF a code instead of 3.4 fF. trim_p gives 90.5 fF at code 0 and 26.2 fF at code 31 (125.3 and 22.2 fF before), because every p-side switch now has its own trim_p strip.
 
 The units were later widened to 1.12 um (see trimdac-range-coverage.md), which put trim_n's wiring at 28.2 fF and trim_p's at 16.5 fF.
+
+The stripe layout of trimdac-unit-size.md keeps these switches and the drain strip on li. Its trim node capacitances are in trimdac-trim-line-coupling.md.
