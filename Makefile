@@ -80,3 +80,27 @@ build/model/duitra.source: build/model/duitra.osdi
 
 model-records: model
 	$(PYTHON) -m measure.model_records $(MODEL_RECORDS)
+
+# threshold against sensor leakage at the locked corners, with the drawn blocks extracted
+.PHONY: leakage-record
+
+LEAKAGE_OUT ?= build/leakage
+
+leakage-record: layout
+	signoff sim records/leakage.toml leakage --out $(LEAKAGE_OUT) -j 1
+	$(PYTHON) -m measure.leakage $(LEAKAGE_OUT) --doc doc/leakage.md --plot doc/plots/leakage.png
+
+# mismatch breakdown of the untrimmed threshold at fs_hot, one device group at a time
+.PHONY: breakdown
+
+breakdown: layout
+	$(PYTHON) -m measure.breakdown --jobs 3
+
+# trim DAC steps of one mismatch sample at fs_hot, from the extracted layout
+.PHONY: dac-steps
+
+DAC_STEPS_OUT ?= build/dac_steps
+
+dac-steps: build/gds/trimdac.gds
+	signoff sim records/dac_steps.toml steps --corner fs_hot --samples 2 --out $(DAC_STEPS_OUT) -j 2
+	$(PYTHON) -m measure.dac_steps $(DAC_STEPS_OUT) --corner fs_hot --sample 1 --doc doc/dac_steps.md

@@ -19,11 +19,11 @@ save hit hit_q
 * untrimmed threshold at mid code
 set running = 0
 set slot_v = 0
-set run_end = 221u
+set run_end = 231u
 set bisect_charge = 1
 set bisect_low_v = 600
 set bisect_high_v = 3800
-set bisect_steps = 5
+set bisect_steps = 6
 .endc
 .include $ROOT/benches/include/bisect.spice
 .control
@@ -31,10 +31,10 @@ set untrimmed_v = "$bisect_result_v"
 echo "threshold at mid code: $untrimmed_v e-"
 
 * threshold at the top of the trim range
-* The DAC steps are equal (its smallest step is 0.986 LSB in the trim DAC's own bench), so the half
+* The DAC steps are equal (its smallest step is 0.9997 LSB in the trim DAC's own bench), so the half
 * range is the shift from code 16 to code 31 scaled by 15.5/15. The channel fires at rest at code 0
 * wherever its threshold there lies under about 100 e-, so code 0 can't be measured on every
-* channel. The half range lies between about 1100 e- (ff_hot) and 1900 e- (fs_hot).
+* channel. The window holds shifts of 700 to 2300 e-, LSBs of 47 to 153 e-.
 let index = 0
 while index < 5
   alter vcode$&index dc = $supply_v

@@ -15,15 +15,16 @@ XMI0P code0_bar code0 vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 
 
 * unit current sources with their own steering switches
 * Each unit is three nfet_01v8 0.6/unit_length devices in series on the reference gate, and
-* unit_length alone sets its current (12.5 um gives 11.0 nA at tt, the trimdac notes list others).
-* UNIT_L in layout/trimdac.py must equal it. 22.5 um2 of gate gives a unit sigma of 1.6 %, so the
-* major step keeps 0.7 LSB at three sigma, and the current rather than the match sets the area.
+* unit_length alone sets its current (6.2 um gives 20.8 nA at tt, the trimdac notes list others).
+* UNIT_L in layout/trimdac.py must equal it. 6.2 um keeps the half range of the former 1.12/20
+* units at fs_hot, which the Krummenacher baseline's untrimmed spread still needs. 11.2 um2 of gate
+* gives a unit sigma of 2.3 %, so the major step keeps 0.6 LSB at three sigma.
 * Narrower units fall in the model bin under 0.55 um, which fails at ss_cold.
 * Every unit switches at its own drain, so trim_p and trim_n see the same wiring at every code.
 * A set bit sends its units to trim_n, the mirror output, so a higher code raises the threshold.
 * Minimum-length switches keep the channel charge that an on switch adds to trim_n small. An off
 * switch's gate sits at least 0.2 V under both its ends, so it leaks under 1 pA at ff_hot.
-.param unit_length=12.5
+.param unit_length=6.2
 
 * bit 4, 16 units
 XMU4_0A drain4_0 vbn_disc unit4_0 vss sky130_fd_pr__nfet_01v8 w=0.6 l={unit_length} ad=0.174 as=0.24 pd=1.78 ps=1.4

@@ -248,3 +248,79 @@ draw outside the sign-off seeds and run at the crossings of the specification's 
        resolution, 40 ns decision windows, the half range from codes 16 and 31), the controller's clock runs only while it is busy,
        the model fault is judged at fs_hot alone, and the logic bench takes seconds.
      - README run times.
+   * - 30
+     - ``repeats`` is a 3-bit port for 1 to 32 injections a bit. With 6 the controller ended on
+       code 0 for a pixel that fires up to code 20 (a bit needed more than 64 fires in 32 slots),
+       and with 7 the vote's 7-bit threshold wrapped to 0, so one fire in 32 kept a bit. The bench
+       tried 0 to 5 only.
+     - serious
+     - The controller samples 6 and 7 as 5 (32 injections a bit, kept on 17 or more), as the
+       register table says.
+     - ``logic_bench`` row: a pixel firing up to code 20 at repeats 6, votes of 1, 16 and 17 in 32
+       at repeats 7, and noisy pixels at every value from 0 to 7
+       (``doc/notes/logic-repeats-wrap.md``).
+   * - 31
+     - At fs, 1.7 V, 0 C with high passives the controller's search found code 16 and the
+       control-code search 150 us later found 15, because the code-16 slot lifted hit only to
+       0.38 V.
+     - serious
+     - The threshold does not drift (0 in 3 e- bins over 230 us at that crossing). The slot
+       followed the hit train's 5x test charge by 10 us, whose return step leaves the baseline
+       0.4 to 1.0 mV low there, and the bench's tune at 1966 e- was resolved to only 33 e-. The
+       bench now sets vth midway between the vth values at which its target code and the next
+       code up just fire on 2000 e-, so 2000 e- sits in the middle of the corner's own LSB, and
+       it records the threshold at the target code before and after the searches and the
+       baseline after the 5x charge (``doc/notes/bench-channel-train-tail.md``).
+     - ``channel`` row at the four corners and at every crossing of ``make crossings``, which now
+       holds this crossing and the channel bench; ``channel_drift`` and ``train_tail`` rows.
+   * - 32
+     - The channel bench's nominal channel kept the top bit and dropped the four below it at
+       every corner, so a slip that drops every lower bit would pass it.
+     - moderate
+     - The bench aims at code 21, so both searches must keep bits 4, 2 and 0 and drop bits 3
+       and 1.
+     - ``channel`` row.
+   * - 33
+     - The pixel had no row select: the hit_q buffers of a column fight, a readout clear or test
+       pulse reaches every row, and the register can be written but not read back.
+     - serious
+     - A row select gating inj, clear and a tri-state hit_q, and a read strobe onto tri-state
+       column lines. Planned, not built.
+     - The pixel bench and the pixel logic bench, planned (``signoff/pending``).
+   * - 34
+     - With hit as the stamps' clock and no hysteresis, noise re-crossings near threshold and on
+       slow trailing edges make false second hits, which no noiseless transient shows.
+     - serious
+     - A seeded-noise count of rising edges on the transistor channel, hysteresis in the
+       discriminator if it shows any, the mask enabling the capture instead of gating the clock.
+       Planned, not built.
+     - A noise-edge row and record, planned (``signoff/pending``).
+   * - 35
+     - An 8-bit stamp at 20 ns wraps in 5.12 us, within the time over threshold after 4 fC.
+     - serious
+     - 10-bit stamps with a readout deadline of one wrap after the first hit. Planned, not built.
+     - The pixel bench and the walk record, planned (``signoff/pending``).
+   * - 36
+     - The Gray time-stamp bus toggles in every pixel, and a few tens of attofarads to ``in``
+       inject 110 to 225 e- an edge; inside d_cosim no run would see it.
+     - serious
+     - Shielded fixed tracks kept off ``in``, CF, Cinj and the bias filters, and a run of the
+       assembled channel with the bus counting. Planned, not built.
+     - The assembled channel's configuration, planned (``signoff/pending``).
+   * - 37
+     - The area aim did not close: preamp, discriminator and a 4000 um2 DAC already exceed
+       7500 um2 before the other blocks and the logic.
+     - moderate
+     - A budget per block adding up to about 12500 um2 (50 x 250 um); 7500 um2 stays a goal.
+       Planned, not built.
+     - The assembled area record, planned (``signoff/pending``).
+   * - 38
+     - The model's search record rebuilt each sample's step from its untrimmed threshold, which
+       the trim bench bisects in 100 e- bins, so its noiseless figure moved by 9 e- with a bench
+       setting and its noisy figures with it.
+     - serious
+     - The record starts each sample at its threshold at the searched code (14 e- bins) and steps
+       it by the sample's half range over 15.5 (own row ``trim_half_range``). It prints its
+       noiseless figure beside the transistors', and a chip's figure as the transistors' trimmed
+       sigma with the record's noise increment in quadrature.
+     - The model records in ``doc/model.md``, with their run.

@@ -16,7 +16,7 @@ PLOT = os.path.join(ROOT, "doc", "plots", "trimdac_layout.png")
 
 # Unit stripes
 # UNIT_L sets the unit current and must equal unit_length in cells/trimdac.spice.
-UNIT_L = 12.5
+UNIT_L = 6.2
 UNIT_W = 0.6
 SEGMENTS = 3
 SLOT = 1.6

@@ -78,9 +78,12 @@ The project is judged by `signoff`, a required tool that must be on your `PATH` 
 | `make tables` | writes the gm/ID, fT and inverter delay tables into `build/sizing/` |
 | `make layout` | draws the preamp, the discriminator and the trim DAC into `build/gds/` |
 | `make report` | writes the dispersion histograms and table and the pulse response plot into `build/report/` from the last sign-off run |
-| `make crossings` | runs the channel benches and the blocks' own benches at the crossings of `crossings/crossings.toml` and writes `doc/crossings.md`; not part of CI |
+| `make crossings` | runs the channel benches (the channel bench with the controller among them) and the blocks' own benches at the crossings of `crossings/crossings.toml` and writes `doc/crossings.md`; not part of CI |
 | `make model` | compiles the Verilog-A model with OpenVAF into `build/model/duitra.osdi` (part of `make`) |
 | `make cosim` | compiles the controller for ngspice's d_cosim into `build/cosim/trim_search` (part of `make`) |
+| `make breakdown` | runs the untrimmed threshold at fs_hot with mismatch on one group of devices at a time (schematic) and writes `doc/breakdown.md`; not part of CI |
+| `make leakage-record` | runs the threshold at mid code against sensor leakage at the four corners and writes `doc/leakage.md` and its plot; not part of CI |
+| `make dac-steps` | runs the trim DAC's steps of one mismatch sample at fs_hot and writes `doc/dac_steps.md`; not part of CI |
 | `make model-records` | runs the model's linearity, overload, S-curve and noisy trim-search records from the last sign-off run and rewrites them in `doc/model.md`; not part of CI |
 | `make noise-record` | runs the noise bench at fs_hot on the schematic and plots the spectrum and the device shares into `doc/plots/noise_fs_hot.png`; not part of CI |
 | `make logic`, `make flow` | run the controller's RTL benches, and its OpenROAD flow into `build/flow/` |
@@ -103,4 +106,5 @@ The project is judged by `signoff`, a required tool that must be on your `PATH` 
 | measure | ENC, sensitivity, dispersion report, pulse and noise plots, crossing record, README table, and the model bench, its fits and its records |
 | tests | tests of the measurement scripts, with their inputs in `tests/cases`, and the planted faults in `tests/faults` |
 | signoff | the locked limits, the channel's configuration, the drawn blocks' and the drain margins' configurations, and the pending list |
+| records | the configurations of the records that run outside CI: the mismatch breakdown, the leakage record and the DAC steps |
 | doc | datasheet, controller and model pages, design review table, crossing record, design notes and plots |

@@ -17,3 +17,5 @@ The mirror now returns a third of its diode current (a 1/4 diode and three 1/4 u
 The same scratch copies, with each 2000 e- charge given back 1.5 us later as the threshold searches do, leave 0.46 mV on `out` 10 us after the charge with 1/8 units, 0.07 mV with 1/4 units and -0.04 mV with 1/3 units (tt, 1.15 nA). With 1/8 units that residual moved a threshold by 20 to 40 e- depending on the charges of the slots before, and made the recheck of the searched code fail in three of 30 samples at tt.
 
 A small, fast mirror also cancels the tail's noise and removes the undershoot, but its ratio error moves the baseline by the mirror's threshold mismatch, 9.9 mV sigma against the 4.5 mV budget of the untrimmed threshold. The last row is the design: 1/4 units settle quickly, and the larger tail makes the pair's split less sensitive to the 100 pA of leakage and to the tail's own mismatch, so the baseline sigma falls to 3.6 mV while the residual 10 us after a 2000 e- pulse that is given back is -0.01 mV. It costs about 3 e- of ENC through the faster return, so the enc row gets 112 e- at fs_hot on the schematic (last row with vref at 0.56 V and the DAC with a switch pair per unit, the others with vref at 0.60 V), and the 102 e- goal is not reached. The ratio lifts the baseline by about 45 mV above vref, so vref moved from 0.60 V to 0.56 V to keep out near 0.6 V.
+
+With a mirror returning a tenth of its diode current (see `preamp-krummenacher-mirror-ratio`, not kept), the device on `in` carried about a tenth of a 5.1 nA tail instead of a quarter of 1.5 nA, and the mirror's output stack the same. The enc row on the schematic at fs_hot went from 107.8 to 106.1 e- with CF at 1.97 um (`signoff sim signoff/duitra.toml noise --corner fs_hot --schematic`), and the tail's noise, which the pair's split cancels below the mirror's pole, did not come back although the mirror's pole is lower.
