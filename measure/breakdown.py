@@ -30,8 +30,8 @@ NOMINAL = "mult=1e12"
 # Each group is a list of (cell, instance pattern). The kit inverter's devices are named XINV.X0, XINV.X1.
 GROUPS = [
     ("krummenacher_pair", "Krummenacher pair (XMK1, XMK2)", [("preamp", "XMK*")]),
-    ("krummenacher_mirror", "Krummenacher mirror (XMP1 to XMP7)", [("preamp", "XMP*")]),
-    ("krummenacher_tail", "Krummenacher tail (XMT1 to XMT6)", [("preamp", "XMT*")]),
+    ("krummenacher_mirror", "Krummenacher mirror (XMP1 to XMP4)", [("preamp", "XMP*")]),
+    ("krummenacher_tail", "Krummenacher tail (XMT1 to XMT5)", [("preamp", "XMT*")]),
     ("discriminator_pair", "Discriminator pair (XM1, XM2)", [("discriminator", "XM1"), ("discriminator", "XM2")]),
     ("discriminator_loads", "Discriminator loads and mirror (XM3, XM4, XM11 to XM14)",
      [("discriminator", name) for name in ("XM3", "XM4", "XM11", "XM12", "XM13", "XM14")]),

@@ -23,37 +23,40 @@ The table below is copied from the sign-off tool's `spec/table.md` by `measure/r
 
 <!-- results begin -->
 
-Made by `.ci/run` (`make check`, `signoff run signoff/duitra.toml`) on a clean clone of commit 13b4b11 on 2026-12-22. The preamp, the discriminator and the trim DAC are simulated from their extracted layouts, the bias, injection and hit latch from their schematics, with estimated wire loads between blocks. signoff's status column names such a mix the schematic.
+Made by `make check` (`signoff run signoff/duitra.toml`) on commit 2b58078 on 2026-12-22. The preamp, the discriminator and the trim DAC are simulated from their extracted layouts, the bias, injection and hit latch from their schematics, with estimated wire loads between blocks. signoff's status column names such a mix the schematic.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Equivalent noise charge at 300 fF, .noise over the discriminator bandwidth | at most 120 | 111.4 | e- | fs_hot | 99.15 | 111.4 | met on the schematic |
-| Equivalent noise charge, stretch | at most 80 | 111.4 | e- | fs_hot | 99.15 | 111.4 | missed on the schematic (stretch) |
-| Charge sensitivity at the discriminator input | at least 60, at most 160 | 86.98 | mV/fC | fs_hot | 86.98 | 132.79 | met on the schematic |
-| Threshold dispersion after trim at 2000 e-, with the searched codes | at most 40 | 35.283 | e- | fs_hot, sigma of 30 samples | 24.138 | 35.283 | met on the schematic |
-| Threshold dispersion before trim, mid code | no limit | 284.24 | e- | tt, sigma of 30 samples | 248.42 | 371.76 | measured on the schematic (stretch) |
-| Untrimmed threshold offset over the trim half range; the mean plus and minus three sigma lies inside the range | at least -1, at most 1 | -0.63003 |  | fs_hot, 3sigma of 30 samples | -0.63003 | 0.59956 | met on the schematic |
-| Discriminator fires on 1 fC at the 2000 e- threshold | at most 400 | 145.38 | ns | fs_hot | 134.67 | 145.38 | met on the schematic |
-| Return within 10 mV of baseline after 4 fC with 100 pA leakage | at most 20 | 7.1069 | us | fs_hot | 6.399 | 7.1069 | met on the schematic |
-| Channel power, idle | at most 36 | 29.767 | uW | tt | 29.767 | 29.767 | met on the schematic |
+| Equivalent noise charge at 300 fF, .noise over the discriminator bandwidth | at most 120 | 111.4 | e- | fs_hot | 99.13 | 111.4 | met on the schematic |
+| Equivalent noise charge, stretch | at most 80 | 111.4 | e- | fs_hot | 99.13 | 111.4 | missed on the schematic (stretch) |
+| Charge sensitivity at the discriminator input | at least 60, at most 160 | 86.974 | mV/fC | fs_hot | 86.974 | 132.79 | met on the schematic |
+| Threshold dispersion after trim at 2000 e-, with the searched codes | at most 40 | 35.591 | e- | fs_hot, sigma of 30 samples | 23.811 | 35.591 | met on the schematic |
+| Threshold dispersion before trim, mid code | no limit | 285.68 | e- | tt, sigma of 30 samples | 244.71 | 368.21 | measured on the schematic (stretch) |
+| Untrimmed threshold offset over the trim half range; the mean plus and minus three sigma lies inside the range | at least -1, at most 1 | -0.62652 |  | fs_hot, 3sigma of 30 samples | -0.62652 | 0.62153 | met on the schematic |
+| Discriminator fires on 1 fC at the 2000 e- threshold | at most 400 | 144.78 | ns | fs_hot | 133.58 | 144.78 | met on the schematic |
+| Return within 10 mV of baseline after 4 fC with 100 pA leakage | at most 20 | 7.1063 | us | fs_hot | 6.3956 | 7.1063 | met on the schematic |
+| Channel power, idle | at most 36 | 29.925 | uW | tt | 29.925 | 29.925 | met on the schematic |
 | Wrong hit decisions for test charges through the injection circuit | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Whole channel with its logic: trim search, then a hit train | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Preamplifier loop phase margin at 300 fF | at least 45 | 80.98 | deg | ss_cold | 80.98 | 81.862 | met on the schematic |
-| Baseline within 10 mV of its final value after a supply ramp | at most 1000 | 293.63 | us | ss_cold | 167.72 | 293.63 | met on the schematic |
-| Verilog-A model charge sensitivity against the transistors | at most 5 | 2.3684 | % | fs_hot | 0.80082 | 2.3684 | met on the schematic |
+| Preamplifier loop phase margin at 300 fF | at least 45 | 80.974 | deg | ss_cold | 80.974 | 81.862 | met on the schematic |
+| Baseline within 10 mV of its final value after a supply ramp | at most 1000 | 293.63 | us | ss_cold | 167.77 | 293.63 | met on the schematic |
+| Verilog-A model charge sensitivity against the transistors | at most 5 | 2.3754 | % | fs_hot | 0.79857 | 2.3754 | met on the schematic |
 | Self-checking controller bench failures | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Unknown controller outputs after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Worst setup slack at 50 MHz, slow and fast corners, 5% derate | at least 0 | 10.14 | ns | tt | 10.14 | 10.14 | met |
-| Worst hold slack, slow and fast corners, 5% derate | at least 0 | 0.1943 | ns | tt | 0.1943 | 0.1943 | met |
+| Worst setup slack at 50 MHz, slow and fast corners, 5% derate | at least 0 | 10.17 | ns | tt | 10.17 | 10.17 | met |
+| Worst hold slack, slow and fast corners, 5% derate | at least 0 | 0.1994 | ns | tt | 0.1994 | 0.1994 | met |
 | Routing and DRC violations of the controller | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Wrong or disagreeing decisions when 2000 e- through Cinj is rechecked at the searched code and the next one up | at most 0 | 0 |  | tt sample 1 | 0 | 0 | met on the schematic |
+| Threshold at the channel bench's target code after the searches and the hit train, less the same before them, 230 us apart | no limit | 0 | e- | tt | 0 | 0 | measured on the schematic (stretch) |
+| Baseline 10 us after the hit train's 5x test charge and its return step, against the baseline before the train | no limit | -0.1279 | mV | tt | -0.5976 | 0.1866 | measured on the schematic (stretch) |
 | Preamplifier open-loop gain at low frequency | at least 70 | 75.051 | dB | fs_hot | 75.051 | 84.248 | met on the schematic |
-| Largest undershoot of the baseline within 30 us after 2000 e- | no limit | 4.3018 | mV | tt | 2.5269 | 5.8414 | measured on the schematic (stretch) |
-| Largest undershoot of the baseline within 30 us after 10 fC | no limit | 7.9779 | mV | tt | 5.5244 | 10.303 | measured on the schematic (stretch) |
-| Threshold of each sample at mid code, for the dispersion report | no limit | 1950 | e- | tt sample 1 | 850 | 2650 | measured on the schematic (stretch) |
+| Largest undershoot of the baseline within 30 us after 2000 e- | no limit | 4.3018 | mV | tt | 2.5269 | 5.8415 | measured on the schematic (stretch) |
+| Largest undershoot of the baseline within 30 us after 10 fC | no limit | 7.9787 | mV | tt | 5.5241 | 10.303 | measured on the schematic (stretch) |
+| Threshold of each sample at mid code, for the dispersion report | no limit | 1925 | e- | tt sample 1 | 825 | 2625 | measured on the schematic (stretch) |
 | Threshold of each sample at its searched code, for the dispersion report | no limit | 1943.1 | e- | tt sample 1 | 1874.4 | 2011.9 | measured on the schematic (stretch) |
+| Half range of each sample's trim, from its thresholds at codes 16 and 31, for the model's search record | no limit | 1524.2 | e- | tt sample 1 | 1369.2 | 1885.8 | measured on the schematic (stretch) |
 | Searched trim code of each sample, for the dispersion report | no limit | 16 |  | tt sample 1 | 10 | 25 | measured on the schematic (stretch) |
-| Model's return within 10 mV of baseline after 4 fC with 100 pA leakage | at most 20 | 8.5707 | us | fs_hot | 8.5707 | 8.5707 | met on the schematic |
+| Model's return within 10 mV of baseline after 4 fC with 100 pA leakage | at most 20 | 8.5826 | us | fs_hot | 8.5826 | 8.5826 | met on the schematic |
 
 <!-- results end -->
 

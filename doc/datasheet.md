@@ -64,7 +64,9 @@ The global threshold is set as a chip's global tune would set it, once for the c
 
 A higher trim code raises the threshold. The controller searches each channel's code from the top bit, one 10 us slot an injection, with 2000 e- injected through Cinj, and keeps the bit when the channel fired (see the controller's slot timing below). The step is set from the injection capacitor of the corner (2.645 fF at tt, 3.457 fF at ss_cold and fs_hot, 1.981 fF at ff_hot) without its mismatch. A threshold is the smallest charge from the sensor that sets `hit` within 1 us of the charge, and the search, its check and every threshold measurement use that one window.
 
-Two benches run the search on the transistor channel. The channel bench runs the controller's RTL through d_cosim (Icarus) against the channel at the four corners: the search, then a hit train through `test_inj` and `read_clear` with the code held, then the same search again from ngspice control code. The bench tunes its nominal channel half of the smallest LSB under 2000 e-, so that no code sits on the injected charge, and both searches must find code 16. The trim bench runs its 120 mismatch samples with the control-code search, which follows the controller's slot timing exactly, because a reset that each sample's global tune needs would end the co-simulation (see the notes).
+Two benches run the search on the transistor channel. The channel bench runs the controller's RTL through d_cosim (Icarus) against the nominal channel at the four corners: the search, then a hit train through `test_inj` and `read_clear` with the code held, then the same search again from ngspice control code. The bench aims at code 21, whose bits are mixed, so both searches must keep bits 4, 2 and 0 and drop bits 3 and 1. It sets vth midway between the vth at which code 21 just fires on 2000 e- from the sensor and the vth at which code 22 does, so that 2000 e- sits in the middle of the corner's own LSB. It bisects the threshold at code 21 before the searches and again 230 us later, after the hit train and the second search, and prints the difference (`channel_drift`, 0 in 3 e- bins at the four corners and at every crossing of `make crossings`). The trim bench runs its 120 mismatch samples with the control-code search, which follows the controller's slot timing exactly, because a reset that each sample's global tune needs would end the co-simulation (see the notes).
+
+The threshold does not drift within a run, but a large test charge leaves a tail. The return step of the hit train's 5x test charge (10000 e-) drives `out` about 80 mV under its baseline, and 10 us later `out` still sits up to 0.60 mV low (at ss_cold) at the four corners and 0.97 mV low at fs, 1.7 V, 0 C with high passives (the `train_tail` row, and `signoff sim crossings/crossings.toml channel --corner fs_cold`). A slot that follows such a charge within about 20 us therefore sees its threshold raised by up to about 70 e-, so start a search only once the column's last large test charge is 20 us old.
 
 ## Trim-search controller
 
@@ -177,11 +179,13 @@ The DAC steers 31 unit currents into `trim_p` or `trim_n`. A set bit sends its u
 
 | Group | Devices | Reason |
 |---|---|---|
-| Unit | two nfet_01v8 1.12/20 in series on `vbn_disc`, 31 units | 18.7 nA at tt, 0.58 uA full scale (0.31 of the tail). 45 um2 of gate a unit. The width trades the half range against the LSB (see the notes). A single 0.42/20 device fails the model's parameter check at ss_cold. |
+| Unit | three nfet_01v8 0.6/6.2 in series on `vbn_disc`, 31 units | 20.8 nA at tt and 17.5 nA at fs_hot (extracted), 0.65 uA full scale. The length alone sets the unit current, and 6.2 um keeps the half range that the untrimmed spread needs. 11.2 um2 of gate a unit gives a unit sigma of 2.3 %, so the major step (16 units against 15) keeps 0.6 LSB at three sigma. The width of 0.6 um stays clear of the model bin under 0.55 um that fails at ss_cold (see the notes). |
 | Switches | nfet_01v8 0.42/0.15, a pair at every unit | Each unit switches at its own drain, so no long wire moves between `trim_n` and `trim_p` with the code (see the notes). Minimum length keeps the channel charge that the on switches add to `trim_n` small. |
 | Gate drive | nfet_01v8 0.42/0.15, pfet_01v8 0.84/0.15 | one inverter a bit on vddd makes the complement |
 
-The units form a common-centroid array with a ring of dummy units, the 16 MSB units spread over every other row and the smaller bits placed about the centre. `trim_n` and `trim_p` run on metal 3 over the switches, with vss lines between them and beside the code lines, and vss plates under the code lines keep their edges off `vbn_disc`.
+The units are vertical stripes in one common-centroid row, the 16 MSB units on every other place and the smaller bits about the centre, with dummies at both ends. Each of the three series segments is one poly gate plate shared by every stripe. Every unit's switch pair sits just above its drain, `trim_p` and `trim_n` run on metal 2 between the drains and the switches with a vss line between them, and the code lines run on metal 3 over a tap row and a vss plate, away from the gate plates. The drawn DAC is 1985 um2 (13918 um2 with the earlier pairs of 1.12/20 devices).
+
+The steps of one mismatch sample at fs_hot are recorded in [dac_steps.md](dac_steps.md) by `make dac-steps`: every step lies between 0.93 and 1.20 LSB, so none is negative or double.
 
 ## Injection and hit latch
 
@@ -195,14 +199,14 @@ These figures come from `signoff run signoff/duitra.toml` by `make check` on thi
 
 | Figure | Source | tt | ss_cold | ff_hot | fs_hot | Limit |
 |---|---|---|---|---|---|---|
-| ENC at 300 fF (e-) | extracted | 99.3 | 99.2 | 102.8 | 111.4 | 120 |
+| ENC at 300 fF (e-) | extracted | 99.3 | 99.1 | 102.9 | 111.4 | 120 |
 | Charge sensitivity (mV/fC) | extracted | 109.2 | 89.4 | 132.8 | 87.0 | 60 to 160 |
 | Peaking time at 0.75 fC (ns) | extracted | 318 | 300 | 350 | 326 | |
-| Dispersion after trim (e-) | extracted | 25.6 | 29.0 | 24.1 | 35.3 | 40 |
-| Dispersion before trim (e-) | extracted | 284 | 335 | 248 | 372 | |
-| Untrimmed offset over half range, mean minus and plus three sigma | extracted | -0.59 to 0.57 | -0.61 to 0.58 | -0.61 to 0.59 | -0.63 to 0.60 | -1 to 1 |
+| Dispersion after trim (e-) | extracted | 26.5 | 30.7 | 23.8 | 35.6 | 40 |
+| Dispersion before trim (e-) | extracted | 286 | 344 | 245 | 368 | |
+| Untrimmed offset over half range, mean minus and plus three sigma | extracted | -0.56 to 0.54 | -0.61 to 0.62 | -0.51 to 0.50 | -0.63 to 0.59 | -1 to 1 |
 | Search errors in 30 samples | extracted | 0 | 0 | 0 | 0 | 0 |
-| Fire delay at 1 fC (ns) | extracted | 135 | 136 | 139 | 145 | 400 |
+| Fire delay at 1 fC (ns) | extracted | 134 | 136 | 138 | 145 | 400 |
 | Return after 4 fC, 100 pA (us) | extracted | 6.59 | 6.79 | 6.40 | 7.11 | 20 |
 | Undershoot after 2000 e- (mV) | extracted | 4.3 | 3.7 | 5.8 | 2.5 | |
 | Undershoot after 10 fC (mV) | extracted | 8.0 | 7.5 | 10.3 | 5.5 | |
@@ -210,15 +214,17 @@ These figures come from `signoff run signoff/duitra.toml` by `make check` on thi
 | Open-loop gain (dB) | extracted | 82.9 | 78.5 | 84.2 | 75.1 | 70 |
 | Start-up to 10 mV (us) | extracted | 234 | 294 | 168 | 259 | 1000 |
 | Smallest drain margin (mV) | schematic | 84 | 71 | 94 | 105 | 50 |
-| Channel power (uW) | extracted | 29.8 | | | | 36 |
+| Channel power (uW) | extracted | 29.9 | | | | 36 |
 | Wrong hit decisions, test charges | extracted | 0 | | | | 0 |
 | Wrong decisions, controller search, hit train and comparison search | extracted with RTL | 0 | 0 | 0 | 0 | 0 |
+| Threshold drift at code 21 over the channel bench (e-) | extracted | 0 | 0 | 0 | 0 | |
+| Baseline 10 us after the train's 5x test charge (mV) | extracted | -0.13 | -0.60 | 0.19 | -0.17 | |
 | Model sensitivity against the transistors (%) | model | 0.92 | 0.80 | 2.36 | 2.37 | 5 |
-| Model return after 4 fC (us) | model | 7.25 | 7.72 | 7.74 | 8.57 | 20 (judged at fs_hot) |
+| Model return after 4 fC (us) | model | 7.24 | 7.71 | 7.74 | 8.58 | 20 (judged at fs_hot) |
 | Controller bench failures | RTL | 0 | | | | 0 |
 | Unknown controller outputs after reset | RTL | 0 | | | | 0 |
-| Worst setup slack, slow and fast Liberty, 5% derate (ns) | routed | 10.14 | | | | at least 0 |
-| Worst hold slack, slow and fast Liberty, 5% derate (ns) | routed | 0.194 | | | | at least 0 |
+| Worst setup slack, slow and fast Liberty, 5% derate (ns) | routed | 10.17 | | | | at least 0 |
+| Worst hold slack, slow and fast Liberty, 5% derate (ns) | routed | 0.199 | | | | at least 0 |
 | Routing DRC and antenna violations | routed | 0 | | | | 0 |
 
 The smallest drain margin is always the folding source XM2, whose 38 long fingers need 0.28 V of saturation voltage. It comes from `signoff run signoff/opmargin.toml`, which keeps every block a schematic because extraction renumbers the devices. The ENC is the `.noise` output between `trim_p` and `trim_n` with the discriminator pair balanced at the baseline, integrated from 1 kHz to 1 GHz, over the peak response of the same difference to 20 e-. Leakage shot noise of 100 pA is included at every corner. The controller's rows are the same at every corner, because its bench simulates no process and its flow times the slow and fast Liberty in one run.
@@ -227,16 +233,34 @@ The smallest drain margin is always the folding source XM2, whose 38 long finger
 
 ![Thresholds before and after trim, and the searched codes, at each corner](plots/dispersion.png)
 
-The histograms are made by `make report` (`measure/dispersion.py`) from the same run. The untrimmed thresholds centre on 2000 e- (means of 1970 to 1987 e-), and the searched codes on mid scale (10 to 25). The half range is taken from the thresholds at codes 16 and 31, scaled by 15.5/15, because the DAC's steps are equal and a channel whose threshold at code 0 lies under about 100 e- fires at rest there. It is about 1420 e- at tt, 1680 e- at ss_cold, 1270 e- at ff_hot and 1830 e- at fs_hot, so the LSB is 82 to 118 e-. Sample 12 is the low outlier at every corner (3.1 to 3.2 sigma): an operating point of its deck at fs_hot puts its baseline 13.7 mV above the mean of the 30 samples' baselines, from the Krummenacher pair and mirror, and the search trims it to code 25 like any other sample.
+The histograms are made by `make report` (`measure/dispersion.py`) from the same run. The untrimmed thresholds centre on 2000 e- (means of 1970 to 2010 e-), and the searched codes on mid scale (10 to 25). The half range is taken from the thresholds at codes 16 and 31, scaled by 15.5/15, because the DAC's steps are equal and a channel whose threshold at code 0 lies under about 100 e- fires at rest there. It is about 1560 e- at tt, 1670 e- at ss_cold, 1470 e- at ff_hot and 1800 e- at fs_hot, so the LSB is 95 to 116 e-, and its quantisation alone (LSB over the square root of 12) is 27 to 33 e- of the trimmed sigma. Sample 12 is the low outlier at every corner (3.1 to 3.2 sigma). At fs_hot its baseline sits 13.7 mV above the mean of the 30 samples at the operating point (about 990 e- of its 1150 e- below the mean threshold, in the breakdown's extracted run of the same draw), and the mismatch breakdown below shows that the baseline's spread comes from the Krummenacher pair and mirror. The search trims it to code 24 or 25 like any other sample.
 
-The same bench on a draw that CI does not use (`signoff sim signoff/duitra.toml trim --samples 30 --seed 101`, extracted, with the trim bench of commit 6df2291, which bisected the mid-code threshold in 6 steps instead of 5) gave:
+The same bench on a draw that CI does not use (`signoff sim signoff/duitra.toml trim --samples 30 --seed 101`, extracted, same commit) gave:
 
 | Figure | tt | ss_cold | ff_hot | fs_hot |
 |---|---|---|---|---|
-| Dispersion after trim (e-) | 29.5 | 32.2 | 23.7 | 34.4 |
-| Dispersion before trim (e-) | 376 | 449 | 317 | 486 |
-| Untrimmed offset over half range | -0.80 to 0.75 | -0.82 to 0.77 | -0.78 to 0.72 | -0.83 to 0.78 |
+| Dispersion after trim (e-) | 31.3 | 37.3 | 30.5 | 32.8 |
+| Dispersion before trim (e-) | 375 | 446 | 316 | 487 |
+| Untrimmed offset over half range | -0.74 to 0.69 | -0.81 to 0.80 | -0.66 to 0.62 | -0.83 to 0.78 |
 | Search errors in 30 samples | 0 | 0 | 0 | 0 |
+
+The draw of seed 101 has a wider untrimmed spread at every corner (30-sample sigmas scatter by about 13 % from draw to draw, and this draw's lie 10 to 32 % above CI's), and no sample of it lies beyond 2.5 sigma. Its trimmed sigma at ss_cold, 37.3 e-, is the closest that any run comes to the 40 e- row.
+
+### Mismatch breakdown
+
+`make breakdown` runs the untrimmed threshold at fs_hot on the schematic with mismatch on one group of devices at a time and the same 30 draws, and writes [breakdown.md](breakdown.md) with every group, the run and the sample-by-sample sums. The groups' shifts add up sample by sample to the whole (274.0 e- against 274.7 e-).
+
+| Group | Sigma (e-) | Share of the variance |
+|---|---|---|
+| Krummenacher mirror | 182 | 44 % |
+| Krummenacher pair | 166 | 37 % |
+| Discriminator loads and mirror | 95 | 12 % |
+| Discriminator pair | 80 | 9 % |
+| Bias block | 44 | 3 % |
+| Every other group | under 12 | under 1 % |
+| Whole, schematic | 275 | 100 % |
+
+The Krummenacher pair and mirror set the baseline (2.4 and 2.5 mV sigma at `out`), and the discriminator's pair and loads its offset. The extracted run of the same samples gives 369 e-, because extraction renumbers the devices and so draws each device anew; the two figures are two draws, not a cost of the layout.
 
 ### Drawn blocks
 
@@ -249,6 +273,17 @@ The own rows of the drawn blocks, from `signoff run` on their configurations wit
 | Trim DAC smallest step (LSB) | 0.987 | 0.988 | 0.986 | 0.987 | at least 0.5 |
 
 The crossings of the specification's ranges beyond these four corners are in `doc/crossings.md` (`make crossings`, extracted). Every figure holds there, and the discriminator's own delay is 82 to 92 ns.
+
+## Threshold against leakage
+
+The discriminator compares `out` with vth directly, and the Krummenacher loop sets the baseline of `out` about 2 n U_T atanh(I_L/I_K) above its leakage-free value, so the threshold in electrons follows the sensor's leakage. The global tune is made at 100 pA. The record below (`make leakage-record`, nominal channel at mid code, extracted, in [leakage.md](leakage.md) with its table) keeps that tune and bisects the threshold at 0, 25, 50 and 100 pA.
+
+![Threshold at mid code against sensor leakage at each corner](plots/leakage.png)
+
+With 100 pA as the tune's reference, the threshold at mid code rises by 438 to 666 e- as the leakage falls to zero (ff_hot and fs_hot), almost linearly, by 4.4 to 6.8 e- per pA between 50 and 100 pA. The baseline moves 7.3 to 8.7 mV over the same range. Two things follow for a chip:
+
+- A common change of leakage moves every threshold together. The sensor's leakage doubles every 7 to 8 C and reaches 100 pA at 70 C, so a matrix trimmed at 27 C (about 2 pA) and run at 70 C sees every threshold fall by about 430 to 650 e-. Retune the global threshold at the operating temperature to take this back.
+- A leakage that differs from pixel to pixel is not taken back by the global tune. Trim at the operating temperature, because the search then sees each pixel's own leakage. After such a trim, each pA by which a pixel's leakage changes moves its threshold by 4.4 to 6.8 e-, so a drift that differs from pixel to pixel widens the trimmed spread. Near 70 C the leakage grows by about 9 pA per C, so one degree of drift moves the thresholds together by 38 to 67 e-.
 
 ## Noise
 
@@ -273,7 +308,7 @@ The Krummenacher network gives about 85 e- of the 108 e-, as expected for a shap
 
 ## Model
 
-The Verilog-A model (`model/duitra.va`, compiled by `make model`) is described with its parameters, its bench and its records in [model.md](model.md). Its parameters come from block simulations of the extracted blocks at each corner, and its charge sensitivity agrees with the transistors' within 0.8 to 2.4%. The records below are from `make model-records`, which runs the model from a sign-off run's model bench folders and takes each sample's untrimmed threshold and trim step from the same run's values (the run of `make check` on commit 6df2291).
+The Verilog-A model (`model/duitra.va`, compiled by `make model`) is described with its parameters, its bench and its records in [model.md](model.md). Its parameters come from block simulations of the extracted blocks at each corner, and its charge sensitivity agrees with the transistors' within 0.8 to 2.4%. The records below are from `make model-records`, which runs the model from a sign-off run's model bench folders and takes each sample's threshold at its searched code and its half range from the same run's values (the run of `make check` on commit 2b58078). At fs_hot the model's noiseless search gives 33.3 e- beside the transistors' 35.6 e-, 32 injections a bit add 13.3 e- in quadrature, and the trimmed sigma on a chip is therefore 38.0 e- (28.2 to 38.0 e- over the corners), inside the 40 e- row.
 
 ![Model linearity](plots/model_linearity.png)
 
@@ -291,7 +326,7 @@ The three drawn blocks are written by `make layout` (`layout/preamp.py`, `layout
 |---|---|---|
 | preamp | 2789 | Krummenacher pair common-centroid with dummies, input device and folding source arrayed with dummies, mirror units in a row with dummies, follower in an isolated p-well |
 | discriminator | 1340 | input pair A B B A with dummies under the 10 x 10 um filter MIM, the four pfet 5/4 devices in one common-centroid row with dummies, the nfet mirror A B B A with dummies, kit inverter placed from the kit's GDS |
-| trimdac | 13918 | 31 units in a common-centroid array with a ring of dummies, MSB units spread, a switch pair at every unit |
+| trimdac | 1985 | 31 units as stripes in one common-centroid row with dummies at both ends, MSB units on every other place, a switch pair above every unit's drain |
 
 ![preamp layout](plots/preamp_layout.png)
 
@@ -303,7 +338,7 @@ The pictures are made by each script's `--png` option through KLayout's Python m
 
 ## Limitations
 
-Two aims of the design review are not reached, and each has three recorded attempts in the notes. The ENC at fs_hot is 111.4 e- on the extracted layout against the 110 e- aimed for (the row is 120 e-): the discriminator's filter capacitor, the Krummenacher pair's size and the preamp's compensation capacitor were each swept, and the best trade with the 100 ns delay row and the 400 ns fire row is the one built (notes `discriminator-first-stage-slew`, `preamp-krummenacher-pair-size`, `preamp-compensation-noise`). The trimmed dispersion at fs_hot is 35.3 e- on the sign-off seeds and 34.4 e- on the draw of `--seed 101`, against the 32 e- aimed for (the row is 40 e-). It is set by the untrimmed spread of 372 to 486 e- at fs_hot, mostly the Krummenacher baseline, against the five bits: narrower DAC units gave 29.8 e- but a coverage of -1.01 on the other draw, and a larger Krummenacher pair cut the spread but changed the pulse response and raised the ENC (notes `trimdac-unit-width`, `preamp-krummenacher-pair-size`). The trim coverage is -0.63 to 0.60 on the sign-off seeds and -0.83 to 0.78 on the other draw, inside the 0.7 aimed for on the sign-off seeds and inside -1 to 1 on the other draw.
+Four aims of the design review are not reached, and each has its attempts in the notes. The ENC at fs_hot is 111.4 e- on the extracted layout against the 110 e- aimed for (the row is 120 e-): the discriminator's filter capacitor, the Krummenacher pair's size and the preamp's compensation capacitor were each swept, and the best trade with the 100 ns delay row and the 400 ns fire row is the one built (notes `discriminator-first-stage-slew`, `preamp-krummenacher-pair-size`, `preamp-compensation-noise`). The untrimmed sigma at fs_hot is 368 e- on the sign-off seeds and 487 e- on the draw of `--seed 101` against 250 e-, the trimmed sigma is 35.6 e- at fs_hot and 30.7 e- at ss_cold against 28 e- at every corner, and the trimmed sigma on a chip with 32 injections a bit is 38.0 e- at fs_hot against 32 e- (the model records). All three are set by the Krummenacher pair and mirror, which carry most of the untrimmed spread (see the mismatch breakdown), through the half range that the spread needs and the LSB of 95 to 117 e- that follows. A Krummenacher network of wide, short devices with a 1:10 mirror and 12.5 um DAC units reached them on the extracted channel (178 e- untrimmed and 19.5 to 21.0 e- trimmed on the sign-off seeds, 261 e- and 20.3 e- at fs_hot on the other draw), but the model's sensitivity then lay up to 10 % from the transistors' and the locked agreement row failed, so it is not built (notes `model-agreement-fast-krummenacher`, `preamp-krummenacher-pair-size`, `preamp-krummenacher-mirror-ratio`, `trimdac-range-coverage`). The trim coverage is -0.63 to 0.62 on the sign-off seeds and -0.83 to 0.80 on the other draw, inside the 0.7 aimed for on the sign-off seeds and inside -1 to 1 on the other draw, and the drawn DAC is 1985 um2 against the 3000 um2 aimed for.
 
 The return undershoots the baseline by 2.5 to 5.8 mV after 2000 e- for about 4 us, so a hit in that time sees its threshold raised by up to about 270 e- (5.8 mV at ff_hot). The recheck of the searched code fires 2010 e- at the code and 1990 e- at the next one up, because a threshold within a few electrons of 2000 e- is decided either way by the slots before it (see the notes). A charge just over threshold decides late: the discriminator's own delay is 84 to 90 ns at 50 mV of overdrive and 168 to 182 ns at 10 mV. One injection per bit is what the transistor benches use, because ngspice's devices make no noise in a transient; on silicon the model's records show that noise near 100 e- needs about 32 injections per bit to keep the trimmed dispersion near its noiseless value. The bias block holds about 2100 um2 of MIM filter capacitance and is not drawn, and neither are the injection circuit and the hit latch. The controller is placed and routed but not checked by LVS, because the flow's `make lvs` does not run as installed.
 

@@ -21,7 +21,7 @@ into `in` through a first-order pole of its mirror, and the bench's leakage is d
 | v_in | input operating point | V | open preamp's operating point, no leakage |
 | v_base | output baseline without leakage | V | open preamp's operating point, no leakage |
 | i_k | Krummenacher return current | A | slope of the return after 4 fC with 100 pA, times cf, plus the leakage |
-| n | slope factor of the Krummenacher pair | | small-signal return after 0.05 fC, with i_k |
+| n | 1.33 | 1.28 | 1.22 | 1.07 |
 | f_mirror | Krummenacher mirror pole | Hz | the same small-signal return |
 | v_ceiling | output ceiling above the baseline | V | peak after 10 fC |
 
@@ -58,32 +58,32 @@ At each corner `python3 -m measure.model_bench` runs the three block decks above
 | threshold_mid_e | the model's threshold at mid code after its own global tune |
 | model_delay_ns, model_delay_10mv_ns | the model's delays for the two steps, beside the transistors' discriminator_delay_ns and discriminator_delay_10mv_ns |
 
-The table below is from the model bench's runs in `signoff run signoff/duitra.toml` (`make check` on commit 6df2291), and the clean-clone run that the README's table names gave the same agreement figures. The preamp, the discriminator and the trim DAC are extracted from their layouts, and the bias, injection and hit latch are schematics. Each corner takes about 50 s of one core.
+The table below is from the model bench's runs in `signoff run signoff/duitra.toml` (`make check` on commit 2b58078). The preamp, the discriminator and the trim DAC are extracted from their layouts, and the bias, injection and hit latch are schematics. Each corner takes about 50 s of one core.
 
 | Figure | tt | ss_cold | ff_hot | fs_hot |
 |---|---|---|---|---|
 | Transistor sensitivity (mV/fC) | 109.2 | 89.4 | 132.8 | 87.0 |
 | Model sensitivity (mV/fC) | 110.2 | 90.1 | 135.9 | 89.0 |
-| Sensitivity error (%) | 0.92 | 0.80 | 2.36 | 2.37 |
-| Model peaking time (ns) | 338 | 329 | 368 | 360 |
-| Transistor peaking time (ns) | 318 | 300 | 350 | 326 |
+| Sensitivity error (%) | 0.93 | 0.80 | 2.37 | 2.38 |
+| Model peaking time (ns) | 338 | 330 | 369 | 359 |
+| Transistor peaking time (ns) | 317 | 300 | 350 | 326 |
 | Model return slope (V/us) | 0.072 | 0.055 | 0.083 | 0.049 |
-| Model return after 4 fC (us) | 7.25 | 7.72 | 7.74 | 8.57 |
+| Model return after 4 fC (us) | 7.24 | 7.71 | 7.74 | 8.58 |
 | Model threshold at mid code (e-) | 1981 | 1994 | 2006 | 2006 |
-| a0 (V/V) | 14275 | 8834 | 16528 | 6177 |
+| a0 (V/V) | 14275 | 8834 | 16529 | 6177 |
 | f_pole (kHz) | 6.1 | 9.0 | 5.5 | 11.4 |
 | cf (fF) | 8.56 | 10.63 | 6.83 | 10.67 |
 | c_in (fF) | 107.7 | 105.8 | 109.0 | 107.3 |
-| i_k (nA) | 0.717 | 0.683 | 0.669 | 0.627 |
+| i_k (nA) | 0.718 | 0.683 | 0.669 | 0.627 |
 | n | 1.33 | 1.28 | 1.22 | 1.07 |
 | f_mirror (kHz) | 398 | 297 | 462 | 344 |
 | v_ceiling (mV) | 508 | 389 | 627 | 384 |
-| g (V/V) | 10187 | 12746 | 6303 | 9325 |
-| Discriminator f_pole (MHz) | 1.23 | 1.18 | 1.24 | 1.12 |
-| v_os (mV) | 0.62 | 0.75 | 0.50 | 0.51 |
-| k_trim (mV/code) | 1.59 | 1.51 | 1.69 | 1.59 |
+| g (V/V) | 10053 | 12769 | 6150 | 9335 |
+| Discriminator f_pole (MHz) | 1.25 | 1.18 | 1.27 | 1.13 |
+| v_os (mV) | 0.67 | 0.74 | 0.63 | 0.51 |
+| k_trim (mV/code) | 1.72 | 1.50 | 1.98 | 1.59 |
 
-The model's own figures differ from the transistors' where its structure is simpler. Its peaking time is 18 to 34 ns longer, because one amplifier pole, matched where cf is read, stands for the preamp's whole rise. Its return after 4 fC is 9 to 21% longer than the recovery bench's on transistors (6.40 to 7.11 us in the same run), because after 4 fC the transistors' output peaks lower while both return at the same slope. Its discriminator decides 12 to 13% faster on 50 mV and 14 to 15% slower on 10 mV of overdrive than the transistors' first stage, which no single pole ahead of the decision fits better.
+The model's own figures differ from the transistors' where its structure is simpler. Its peaking time is 19 to 33 ns longer, because one amplifier pole, matched where cf is read, stands for the preamp's whole rise. Its return after 4 fC is 10 to 21% longer than the recovery bench's on transistors (6.40 to 7.11 us in the same run), because after 4 fC the transistors' output peaks lower while both return at the same slope. Its discriminator decides 12 to 13% faster on 50 mV and 14 to 15% slower on 10 mV of overdrive than the transistors' first stage, which no single pole ahead of the decision fits better.
 
 ## Planted fault
 
@@ -100,7 +100,7 @@ The records that CI does not run are made by `make model-records` from the last 
 
 <!-- records begin -->
 
-Made by `make model-records` from the sign-off run of `make check` on commit 6df2291 (preamp, discriminator and trim DAC extracted), whose trim bench bisected the mid-code threshold in 6 steps instead of the 5 of the README's run. Figures are the model's unless a column names the transistors.
+Made by `make model-records` from the sign-off run of make check on commit 2b58078 (preamp, discriminator and trim DAC extracted). Figures are the model's unless a column names the transistors.
 
 | Corner | Sensitivity 0.25-0.75 fC (mV/fC) | Within 1% of that line up to (fC) | Largest peak (mV) |
 |---|---|---|---|
@@ -111,30 +111,30 @@ Made by `make model-records` from the sign-off run of `make check` on commit 6df
 
 | Corner | Return after 1 fC (us) | Return after 2 fC (us) | Return after 4 fC (us) | Return after 6 fC (us) | Return after 10 fC (us) |
 |---|---|---|---|---|---|
-| tt | 2.5 | 4.0 | 7.3 | 10.5 | 17.0 |
+| tt | 2.5 | 4.0 | 7.2 | 10.5 | 17.0 |
 | ss_cold | 2.6 | 4.3 | 7.7 | 11.1 | 18.0 |
-| ff_hot | 2.5 | 4.2 | 7.7 | 11.3 | 18.3 |
+| ff_hot | 2.5 | 4.2 | 7.7 | 11.2 | 18.3 |
 | fs_hot | 2.9 | 4.8 | 8.6 | 12.4 | 20.0 |
 
 | Corner | Transistor ENC (e-) | Noise current (nA rms per 10 ns) | S-curve threshold (e-) | S-curve sigma (e-) |
 |---|---|---|---|---|
-| tt | 99.3 | 0.179 | 1964 | 72.7 |
-| ss_cold | 99.2 | 0.167 | 1970 | 65.8 |
-| ff_hot | 102.8 | 0.192 | 1978 | 65.1 |
-| fs_hot | 111.4 | 0.182 | 1983 | 71.1 |
+| tt | 99.3 | 0.179 | 1964 | 76.4 |
+| ss_cold | 99.1 | 0.167 | 1970 | 65.8 |
+| ff_hot | 102.9 | 0.193 | 1978 | 65.1 |
+| fs_hot | 111.4 | 0.182 | 1980 | 71.1 |
 
-Each noisy search is repeated with 50 seeds for every sample.
+Each noisy search is repeated with 50 seeds for every sample. The model's search starts from each sample's threshold at its searched code and its step per code, from the same run's trim bench, and injects exactly 2000 e-. Noise adds the increment in quadrature to the model's noiseless sigma, and a chip's figure is the transistors' trimmed sigma with that increment added in quadrature.
 
-| Corner | Samples | Transistors, trimmed sigma (e-) | Model without noise (e-) | 1 per bit (e-) | 4 per bit (e-) | 32 per bit (e-) | Noise adds, 1 per bit (e-) | Noise adds, 4 per bit (e-) | Noise adds, 32 per bit (e-) |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 30 | 25.6 | 26.0 | 69.6 | 47.4 | 30.8 | 64.6 | 39.6 | 16.6 |
-| ss_cold | 30 | 29.0 | 28.7 | 70.6 | 49.3 | 32.2 | 64.5 | 40.0 | 14.4 |
-| ff_hot | 30 | 24.1 | 24.3 | 62.8 | 43.0 | 28.0 | 57.9 | 35.4 | 14.0 |
-| fs_hot | 30 | 35.3 | 36.7 | 75.8 | 52.8 | 40.0 | 66.3 | 37.9 | 15.9 |
+| Corner | Samples | Transistors, trimmed sigma (e-) | Model without noise (e-) | Model, 1 per bit (e-) | Model, 4 per bit (e-) | Model, 32 per bit (e-) | Noise adds, 1 per bit (e-) | Noise adds, 4 per bit (e-) | Noise adds, 32 per bit (e-) | On a chip, 1 per bit (e-) | On a chip, 4 per bit (e-) | On a chip, 32 per bit (e-) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 30 | 26.5 | 24.8 | 75.9 | 52.8 | 29.6 | 71.8 | 46.6 | 16.2 | 76.5 | 53.6 | 31.1 |
+| ss_cold | 30 | 30.7 | 27.4 | 68.2 | 51.1 | 31.4 | 62.4 | 43.1 | 15.4 | 69.6 | 52.9 | 34.3 |
+| ff_hot | 30 | 23.8 | 22.3 | 65.5 | 47.1 | 26.9 | 61.6 | 41.5 | 15.1 | 66.0 | 47.8 | 28.2 |
+| fs_hot | 30 | 35.6 | 33.3 | 74.9 | 51.8 | 35.9 | 67.2 | 39.8 | 13.3 | 76.0 | 53.4 | 38.0 |
 
 <!-- records end -->
 
-In the run above the S-curves come out narrower (sigma 65 to 73 e-) than the ENC that sizes their noise (99 to 111 e-). With 50 shots at each of nine charges the fitted sigma scatters by about 15% from run to run, and an earlier run gave 66 to 96 e-. The noise at `out` matched the linearised model's prediction in an earlier run (1.55 mV against 1.59 mV rms at fs_hot, 400 us of noise alone), so the difference comes from the decision rather than the noise source, as the discriminator fires on the largest excursion within its 1 us window. One injection per bit adds 58 to 66 e- in quadrature to the trimmed spread, four add 35 to 40 e-, and 32 add 14 to 17 e-, so only the search with 32 injections per bit keeps the trimmed dispersion near its noiseless value once the channel's noise is present.
+In the run above the S-curves come out narrower (sigma 65 to 76 e-) than the ENC that sizes their noise (99 to 111 e-). With 50 shots at each of nine charges the fitted sigma scatters by about 15% from run to run, and an earlier run gave 66 to 96 e-. The noise at `out` matched the linearised model's prediction in an earlier run (1.55 mV against 1.59 mV rms at fs_hot, 400 us of noise alone), so the difference comes from the decision rather than the noise source, as the discriminator fires on the largest excursion within its 1 us window. One injection per bit adds 62 to 72 e- in quadrature to the trimmed spread, four add 40 to 47 e-, and 32 add 13 to 16 e-, so only the search with 32 injections per bit keeps the trimmed dispersion near its noiseless value once the channel's noise is present.
 
 ![Model linearity](plots/model_linearity.png)
 

@@ -1,6 +1,6 @@
 # Fast Krummenacher network against the model's agreement
 
-The Krummenacher network of `preamp-krummenacher-pair-size` and `preamp-krummenacher-mirror-ratio` (a 20/0.5 and 10/1 pair, a 1:10 mirror of 4/4.5 units, a 5.1 nA tail, CF at 1.97 um) was drawn (preamp SIGNOFF PASS) and met every aim of the untrimmed spread with the 12.5 um trim DAC units. With the preamp, the discriminator and the DAC extracted, on the sign-off seeds (`signoff sim signoff/duitra.toml trim --samples 30`):
+The Krummenacher network of `preamp-krummenacher-pair-size` and `preamp-krummenacher-mirror-ratio` (a 20/0.5 and 10/1 pair, a 1:10 mirror of 4/4.5 units, a 5.1 nA tail, CF at 1.905 um) was drawn (preamp SIGNOFF PASS, 2789 um2) and met every aim of the untrimmed spread with the 12.5 um trim DAC units. With the preamp, the discriminator and the DAC extracted, on the sign-off seeds (`signoff sim signoff/duitra.toml trim --samples 30`):
 
 | Corner | Untrimmed sigma (e-) | Trimmed sigma (e-) | Coverage |
 |---|---|---|---|

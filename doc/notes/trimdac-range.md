@@ -6,4 +6,4 @@ The unit was lowered to 16.7 nA (two w=1 l=20 devices in series, 0.52 uA full sc
 
 The unit was later widened to 1.12 um, 18.7 nA at tt, to hold three sigma of the untrimmed spread that the drawn DAC brings (see trimdac-range-coverage.md).
 
-The unit was later cut to 11.0 nA at tt (see trimdac-unit-size.md), for a smaller LSB once the untrimmed spread shrinks.
+The unit became three 0.6 um devices in series whose length sets its current (see trimdac-unit-size.md); at 6.2 um it gives 20.8 nA at tt and keeps this half range at fs_hot.

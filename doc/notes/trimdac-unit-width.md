@@ -8,4 +8,4 @@ The devices are now w=1.12 l=20, which holds 44.8 um2 of gate a unit and trades 
 
 With the diode-load first stage the units were narrowed to w=0.96 l=20 (16.1 nA at tt), to bring the LSB at fs_hot under 100 e-. The trimmed sigma at fs_hot on the extracted channel was 29.8 e-, but the coverage reached -0.76 on the sign-off seeds and -1.01 on the draw of `--seed 101` (`signoff sim signoff/duitra.toml trim --corner fs_hot,ss_cold --samples 30 --seed 101`), where the untrimmed sigma was 484 e-, so the locked coverage row failed on another draw. The Krummenacher baseline sets most of the untrimmed spread, and the units went back to w=1.12.
 
-The units are now three 0.6/12.5 devices in series, 11.0 nA at tt, in a stripe layout of 3033 um2, and 0.6 um is the narrowest width outside the failing bin (see trimdac-unit-size.md).
+The units are now three 0.6/6.2 devices in series, 20.8 nA at tt, in a stripe layout of 1985 um2, and 0.6 um is the narrowest width outside the failing bin (see trimdac-unit-size.md).
