@@ -29,6 +29,17 @@ def value_records(path):
         yield from enumerate(reader, 2)
 
 
+def record_value(path, number, record):
+    """A record's value as a finite number."""
+    try:
+        value = float(record["value"])
+    except (TypeError, ValueError):
+        raise MeasureError(f"{path}:{number}: not a number: {record['value']!r}") from None
+    if not math.isfinite(value):
+        raise MeasureError(f"{path}:{number}: not finite: {record['value']!r}")
+    return value
+
+
 def read_samples(path):
     """Per-corner samples of thresholds before and after trim, and of codes, from signoff's values.csv."""
     data = {}
@@ -39,12 +50,7 @@ def read_samples(path):
         match = SAMPLE.match(record["where"] or "")
         if not match:
             raise MeasureError(f"{path}:{number}: unreadable place {record['where']!r}")
-        try:
-            value = float(record["value"])
-        except (TypeError, ValueError):
-            raise MeasureError(f"{path}:{number}: not a number: {record['value']!r}") from None
-        if not math.isfinite(value):
-            raise MeasureError(f"{path}:{number}: not finite: {record['value']!r}")
+        value = record_value(path, number, record)
         corner = data.setdefault(match["corner"], {name: {} for name in ROWS.values()})
         corner[kind][int(match["sample"])] = value
     if not data:

@@ -9,7 +9,7 @@ import subprocess
 import sys
 import tomllib
 
-from measure.dispersion import value_records
+from measure.dispersion import record_value, value_records
 from measure.enc import MeasureError
 
 CONFIG = "records/leakage.toml"
@@ -45,12 +45,7 @@ def read_values(path, corners):
         key = wanted.get(record["row"])
         if key is None:
             continue
-        try:
-            value = float(record["value"])
-        except (TypeError, ValueError):
-            raise MeasureError(f"{path}:{number}: not a number: {record['value']!r}") from None
-        if not math.isfinite(value):
-            raise MeasureError(f"{path}:{number}: not finite: {record['value']!r}")
+        value = record_value(path, number, record)
         found[(record["where"], *key)] = value
     values = {}
     for corner in corners:

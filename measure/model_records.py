@@ -9,7 +9,7 @@ import sys
 import numpy as np
 
 from measure import model_fit
-from measure.dispersion import ROWS as SAMPLE_ROWS, SAMPLE, read_samples, sigma, value_records
+from measure.dispersion import ROWS as SAMPLE_ROWS, SAMPLE, read_samples, record_value, sigma, value_records
 from measure.enc import MeasureError, read_columns
 from measure.model_spice import compose, expand, run
 
@@ -66,12 +66,7 @@ def read_values(paths):
             has_samples = has_samples or record["row"] in SAMPLE_ROWS
             if record["row"] not in ("enc", HALF_RANGE_ROW):
                 continue
-            try:
-                value = float(record["value"])
-            except (TypeError, ValueError):
-                raise MeasureError(f"{path}:{number}: not a number: {record['value']!r}") from None
-            if not math.isfinite(value):
-                raise MeasureError(f"{path}:{number}: not finite")
+            value = record_value(path, number, record)
             if record["row"] == "enc":
                 enc[record["where"]] = value
                 continue

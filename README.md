@@ -60,13 +60,13 @@ Made by `make check` (`signoff run signoff/duitra.toml`) on commit 2b58078 on 20
 
 <!-- results end -->
 
-Every locked row is met at the four corners with the preamp, the discriminator and the trim DAC extracted, and so are the model's, the controller's and the flow's rows. The own rows hold too: `search_errors` (every searched code rechecked through Cinj), the open-loop gain, the model's return after 4 fC (which catches the planted Krummenacher slip), the drain margins of `signoff/opmargin.toml` (71 mV at worst, schematic) and the drawn blocks' own rows in `signoff/preamp.toml`, `signoff/discriminator.toml` and `signoff/trimdac.toml`, which also hold their DRC and LVS. The four planted faults (injection enable swap, missing via in the discriminator, Krummenacher diode length, controller majority on a tie) are each caught. The noise stretch row (80 e-) is missed, as the design review expected. Two aims of the design review are not reached and are recorded with their attempts in the datasheet's limitations: the ENC at fs_hot is 111.4 e- against 110 e-, and the trimmed dispersion at fs_hot is 35.3 e- on these seeds and 34.4 e- on a draw that CI does not use, against 32 e-. `signoff/pending` is empty.
+Every locked row is met at the four corners with the preamp, the discriminator and the trim DAC extracted, and so are the model's, the controller's and the flow's rows. The own rows hold too: `search_errors` (every searched code rechecked through Cinj), the open-loop gain, the model's return after 4 fC (which catches the planted Krummenacher slip), the drain margins of `signoff/opmargin.toml` (71 mV at worst, schematic) and the drawn blocks' own rows in `signoff/preamp.toml`, `signoff/discriminator.toml` and `signoff/trimdac.toml`, which also hold their DRC and LVS. The four planted faults (injection enable swap, missing via in the discriminator, Krummenacher diode length, controller majority on a tie) are each caught. The noise stretch row (80 e-) is missed, as the design review expected. The trim DAC is drawn in 1985 um2 (13918 um2 before) with units whose length sets their current. Four aims of the design review are not reached and stand in `signoff/pending` with their best figures: the untrimmed sigma at fs_hot (368 e- against 250 e-), the trimmed sigma (35.6 e- at fs_hot against 28 e-), the trimmed sigma on a chip with 32 injections a bit (38.0 e- against 32 e-, from the model records) and the ENC at fs_hot (111.4 e- against 110 e-). A Krummenacher network that met the first three on the extracted channel broke the model's agreement row and is not built (see the datasheet's limitations). `signoff/pending` also lists the pixel's parts that are not built yet.
 
 ![Thresholds before and after trim, and the searched codes, at each corner](doc/plots/dispersion.png)
 
 The histograms are made by `make report` (`measure/dispersion.py`) from the `values.csv` of the same run. The global tune runs on the mismatch-free channel, so the untrimmed thresholds centre on 2000 e- and the searched codes on mid scale.
 
-The channel bench runs the controller's RTL in d_cosim against the transistor channel, then repeats its search from ngspice control code on the same channel, and both find code 16 at every corner on a channel tuned half an LSB under 2000 e-. The trim bench's 120 mismatch samples use the control-code search, which follows the controller's slot timing exactly, because each sample's global tune needs a reset and Icarus can run only once in an ngspice process.
+The channel bench runs the controller's RTL in d_cosim against the transistor channel, then repeats its search from ngspice control code on the same channel. It aims at code 21, whose bits are mixed, with 2000 e- in the middle of the corner's own LSB, and both searches find code 21 at every corner and at every crossing of `make crossings`. The threshold at code 21, bisected before the searches and again 230 us later, does not move (`channel_drift`). The trim bench's 120 mismatch samples use the control-code search, which follows the controller's slot timing exactly, because each sample's global tune needs a reset and Icarus can run only once in an ngspice process.
 
 In the same run one trim run (one mismatch sample: the global tune and 21 decision slots of 10 us in one transient, with three blocks extracted) took 16.4 to 32.3 s with eight runs side by side (median 19.5 s), and the whole of `.ci/run` took 9 min 46 s on this 8-core host (9 min 44 s to 10 min 36 s over four clean-clone runs of the last commits, with the same figures). About 5 min of it is the trim runs, and 2 min 10 s the controller's flow, which signoff starts after the channel benches. That is over the 6 minutes aimed for, and at the 10-minute limit. On a 2-core machine expect about four times as long.
 
