@@ -68,7 +68,7 @@ The histograms are made by `make report` (`measure/dispersion.py`) from the `val
 
 The channel bench runs the controller's RTL in d_cosim against the transistor channel, then repeats its search from ngspice control code on the same channel. It aims at code 21, whose bits are mixed, with 2000 e- in the middle of the corner's own LSB, and both searches find code 21 at every corner and at every crossing of `make crossings`. The threshold at code 21, bisected before the searches and again 230 us later, does not move (`channel_drift`). The trim bench's 120 mismatch samples use the control-code search, which follows the controller's slot timing exactly, because each sample's global tune needs a reset and Icarus can run only once in an ngspice process.
 
-In the same run one trim run (one mismatch sample: the global tune and 21 decision slots of 10 us in one transient, with three blocks extracted) took 16.4 to 32.3 s with eight runs side by side (median 19.5 s), and the whole of `.ci/run` took 9 min 46 s on this 8-core host (9 min 44 s to 10 min 36 s over four clean-clone runs of the last commits, with the same figures). About 5 min of it is the trim runs, and 2 min 10 s the controller's flow, which signoff starts after the channel benches. That is over the 6 minutes aimed for, and at the 10-minute limit. On a 2-core machine expect about four times as long.
+On a clean clone of commit 1c69005 (`.ci/run`, the same figures as the table) one trim run (one mismatch sample: the global tune and 22 decision slots of 10 us in one transient, with three blocks extracted) took 14.3 to 23.6 s with eight runs side by side (median 15.7 s), a channel bench run 36 to 45 s, and the whole of `.ci/run` took 8 min 11 s on this 8-core host (`make check` 489 s), against 9 min 44 s to 10 min 36 s before the smaller trim DAC. On a 2-core machine expect about four times as long.
 
 ## Sign-off
 

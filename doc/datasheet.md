@@ -264,15 +264,16 @@ The Krummenacher pair and mirror set the baseline (2.4 and 2.5 mV sigma at `out`
 
 ### Drawn blocks
 
-The own rows of the drawn blocks, from `signoff run` on their configurations with the extracted layouts, are below. The discriminator's delay is taken for inp stepping 50 mV past vth with the trim DAC at mid code (see the notes).
+The own rows of the drawn blocks, from `signoff run` on their configurations with the extracted layouts (`.ci/run` on a clean clone of commit 1c69005), are below. The discriminator's delay is taken for inp stepping 50 mV past vth with the trim DAC at mid code (see the notes).
 
 | Row | tt | ss_cold | ff_hot | fs_hot | Limit |
 |---|---|---|---|---|---|
 | Preamp open-loop gain, preamp alone (dB) | 82.9 | 78.5 | 84.2 | 75.1 | at least 70 |
-| Discriminator delay at 50 mV overdrive (ns) | 83.6 | 86.1 | 84.2 | 90.1 | at most 100 |
-| Trim DAC smallest step (LSB) | 0.987 | 0.988 | 0.986 | 0.987 | at least 0.5 |
+| Discriminator delay at 50 mV overdrive (ns) | 82.6 | 85.6 | 82.6 | 89.6 | at most 100 |
+| Trim DAC smallest step (LSB) | 1.000 | 1.000 | 1.000 | 1.000 | at least 0.5 |
+| Trim DAC unit current (nA) | 20.8 | 19.2 | 21.8 | 17.5 | |
 
-The crossings of the specification's ranges beyond these four corners are in `doc/crossings.md` (`make crossings`, extracted). Every figure holds there, and the discriminator's own delay is 82 to 92 ns.
+The crossings of the specification's ranges beyond these four corners are in `doc/crossings.md` (`make crossings`, extracted). Every figure holds there, and the discriminator's own delay is 81 to 90 ns.
 
 ## Threshold against leakage
 
