@@ -10,7 +10,7 @@ import subprocess
 import sys
 
 from measure.crossings import commit
-from measure.dispersion import sigma, value_records
+from measure.dispersion import finite_number, sigma, value_records
 from measure.enc import MeasureError
 
 CONFIG = "records/breakdown.toml"
@@ -219,16 +219,6 @@ def command(run, samples=SAMPLES, seed=0, cores=3, build=BUILD, tree=None):
     return line
 
 
-def number(text, where):
-    try:
-        value = float(text)
-    except (TypeError, ValueError):
-        raise MeasureError(f"{where}: not a number: {text!r}") from None
-    if not math.isfinite(value):
-        raise MeasureError(f"{where}: not finite: {text!r}")
-    return value
-
-
 def read_run(path):
     """Nominal threshold, and each sample's threshold, baseline and output step, from a run's values.csv."""
     rows = {"breakdown_untrimmed": "threshold", "breakdown_baseline": "baseline", "breakdown_gain": "gain"}
@@ -238,7 +228,7 @@ def read_run(path):
         if record["row"] == "breakdown_nominal":
             if not NOMINAL_PLACE.match(where):
                 raise MeasureError(f"{path}:{line_number}: unreadable place {where!r}")
-            run["nominal"] = number(record["value"], f"{path}:{line_number}")
+            run["nominal"] = finite_number(record["value"], f"{path}:{line_number}")
             continue
         kind = rows.get(record["row"])
         if kind is None:
@@ -246,7 +236,7 @@ def read_run(path):
         match = SAMPLE.match(where)
         if not match:
             raise MeasureError(f"{path}:{line_number}: unreadable place {where!r}")
-        run[kind][int(match["sample"])] = number(record["value"], f"{path}:{line_number}")
+        run[kind][int(match["sample"])] = finite_number(record["value"], f"{path}:{line_number}")
     if run["nominal"] is None:
         raise MeasureError(f"{path}: no nominal threshold")
     if len(run["threshold"]) < 2:
@@ -268,7 +258,7 @@ def read_draws(path):
             if match:
                 if match["name"] not in PROBES:
                     raise MeasureError(f"{path}:{line_number}: unknown probe {match['name']!r}")
-                draws[match["name"]] = number(match["value"], f"{path}:{line_number}")
+                draws[match["name"]] = finite_number(match["value"], f"{path}:{line_number}")
     missing = sorted(set(PROBES) - set(draws))
     if missing:
         raise MeasureError(f"{path}: no draw of {', '.join(missing)}")

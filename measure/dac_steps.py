@@ -2,11 +2,11 @@
 # Trim DAC steps record
 import argparse
 import datetime
-import math
 import os
 import re
 import sys
 
+from measure.dispersion import finite_number
 from measure.enc import MeasureError
 from measure.leakage import commit
 
@@ -31,13 +31,7 @@ def read_figures(path):
             match = FIGURE.match(line)
             if not match:
                 continue
-            try:
-                value = float(match[2])
-            except ValueError:
-                raise MeasureError(f"{path}:{number}: not a number: {match[2]!r}") from None
-            if not math.isfinite(value):
-                raise MeasureError(f"{path}:{number}: not finite: {match[2]!r}")
-            figures[match[1]] = value
+            figures[match[1]] = finite_number(match[2], f"{path}:{number}")
     return figures
 
 

@@ -29,15 +29,20 @@ def value_records(path):
         yield from enumerate(reader, 2)
 
 
+def finite_number(text, where):
+    """A text as a finite number, or an error that names where it stood."""
+    try:
+        value = float(text)
+    except (TypeError, ValueError):
+        raise MeasureError(f"{where}: not a number: {text!r}") from None
+    if not math.isfinite(value):
+        raise MeasureError(f"{where}: not finite: {text!r}")
+    return value
+
+
 def record_value(path, number, record):
     """A record's value as a finite number."""
-    try:
-        value = float(record["value"])
-    except (TypeError, ValueError):
-        raise MeasureError(f"{path}:{number}: not a number: {record['value']!r}") from None
-    if not math.isfinite(value):
-        raise MeasureError(f"{path}:{number}: not finite: {record['value']!r}")
-    return value
+    return finite_number(record["value"], f"{path}:{number}")
 
 
 def read_samples(path):
